@@ -1,0 +1,24 @@
+HOHLO conversion gain bench
+.include ../circuits/lo_chain.sp
+.include fixtures.inc
+.include lo_drive.inc
+
+* Drive the RF 10 MHz above the 2.44 GHz LO, 20 mV a side
+vrfp rfp_emf 0 sin(0 0.02 2.45e9)
+vrfn rfn_emf 0 sin(0 -0.02 2.45e9)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn)
+tran 2p 160n 0 4p
+let rfp = v(rfp)
+let rfn = v(rfn)
+let ip = v(ip)
+let in = v(in)
+let qp = v(qp)
+let qn = v(qn)
+wrdata gain.dat rfp rfn ip in qp qn
+.endc
+.end

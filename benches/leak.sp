@@ -1,0 +1,20 @@
+HOHLO LO leakage bench
+.include ../circuits/lo_chain.sp
+.include fixtures.inc
+.include lo_drive.inc
+
+* Terminate the RF port in 50 ohm with no signal
+vrfp rfp_emf 0 0
+vrfn rfn_emf 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xrfp.mid) v(xrfn.mid)
+tran 2p 70n 0 4p
+let rfp = v(xrfp.mid)
+let rfn = v(xrfn.mid)
+wrdata leak.dat rfp rfn
+.endc
+.end

@@ -1,0 +1,23 @@
+HOHLO quadrature bench
+.include ../circuits/lo_chain.sp
+.include fixtures.inc
+.include lo_drive.inc
+
+* Keep the RF port silent
+vrfp rfp_emf 0 0
+vrfn rfn_emf 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xc.gi) v(xdut.xc.gib) v(xdut.xc.gq) v(xdut.xc.gqb) v(xdut.vb)
+tran 2p 78n 0 4p
+let gi = v(xdut.xc.gi)
+let gib = v(xdut.xc.gib)
+let gq = v(xdut.xc.gq)
+let gqb = v(xdut.xc.gqb)
+let vb = v(xdut.vb)
+wrdata quad.dat gi gib gq gqb vb
+.endc
+.end

@@ -1,0 +1,66 @@
+HOHLO wake-up bench
+.include ../circuits/hohlo.sp
+.include seq_cosim.inc
+.include fixtures.inc
+
+* Supplies and bias current
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+xibias bench ibias bench_ibias
+
+* Run CLK32 and release PD 100 ps after a rising edge, the worst phase
+vclk clk_source 0 pulse(0 {vdd} 0.0497n 100p 100p 15.525n 31.25n)
+rclk clk_source clk32 100
+vpd pd_source 0 pwl(0 {vdd} 125.1497n {vdd} 125.2497n 0)
+rpd pd_source pd 100
+
+* Static tuning inputs, band code 4
+vctrl vctrl_source 0 0.9
+rctrl vctrl_source vctrl 1k
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2_source 0 {vdd}
+rband2 band2_source band2 1k
+
+* RF port silent, IF loads
+vrfp rfp_emf 0 0
+vrfn rfn_emf 0 0
+xrfp rfp_emf rfp bench_rf_port
+xrfn rfn_emf rfn bench_rf_port
+xip ip bench_if_load
+xin in bench_if_load
+xqp qp bench_if_load
+xqn qn bench_if_load
+
+xdut vdd 0 pd clk32 ibias vctrl band0 band1 band2 rfp rfn ip in qp qn lo_ready hohlo
+
+* Kick the tank with its thermal noise
+* The 1.3 uA sigma over steps of about 10 ps is an estimate from a .noise run of
+* the tank. The step is kept off round times because a random step that lands
+* on a source's breakpoint stops the transient with a too-small timestep.
+ikick xdut.tp xdut.tn dc 0 trrandom(2 9.973p 0 1.3u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(lo_ready) v(xdut.div_rst) v(xdut.xc.xc.li) v(xdut.xc.xc.lib) v(xdut.xc.xc.lq) v(xdut.xc.xc.lqb) v(xdut.xc.xc.gi) v(xdut.xc.xc.gib) v(xdut.xc.xc.gq) v(xdut.xc.xc.gqb) v(xdut.tp) v(xdut.tn) i(vdd) v(xdut.xc.vb) v(xdut.vddv) v(xdut.xc.vddd) v(xdut.xc.vddb)
+tran 2p 390n 0 5p
+let pd = v(pd)
+let ready = v(lo_ready)
+let rst = v(xdut.div_rst)
+let li = v(xdut.xc.xc.li)
+let lib = v(xdut.xc.xc.lib)
+let lq = v(xdut.xc.xc.lq)
+let lqb = v(xdut.xc.xc.lqb)
+let gi = v(xdut.xc.xc.gi)
+let gib = v(xdut.xc.xc.gib)
+let gq = v(xdut.xc.xc.gq)
+let gqb = v(xdut.xc.xc.gqb)
+let tp = v(xdut.tp)
+let tn = v(xdut.tn)
+let idd = -i(vdd)
+let vb = v(xdut.xc.vb)
+wrdata wake.dat pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb
+.endc
+.end

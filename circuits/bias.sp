@@ -1,0 +1,42 @@
+* Bias and switch-gate replica
+.subckt bias VDD VDDB VSS IBIAS EN ENB VCO_EN VCO_ENB NBIAS VVAR VB VCK
+
+* Open the bench current in power-down
+XSN IBIAS EN NBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XSP, under 1 kohm across the 0.6 to 1 V pin range
+XSP IBIAS ENB NBIAS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the switch near the rail at 1.62 V
+
+* Mirror diode
+XD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of every tail, 0.35 V overdrive at 100 uA
+
+* Clamp the mirror gate in power-down
+XPB NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the tails off while ENB is high
+
+* Turn the mirror into PMOS sources
+XM1 PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit, 100 uA into the PMOS diode
+XP1 PG PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS diode, 20 uA a 10 um finger
+
+* Set the varactor bias from 200 uA into 5 kohm
+* The varactor coupling pushes about 2 pC into VVAR when the VCO rail rises, so
+* VVAR is held at low impedance and decoupled rather than set by a large resistor.
+XP2 VVAR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten fingers, 200 uA
+XRV VVAR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12 $ about 5.9 kohm sets 1.15 V, so VVAR does not follow VDD
+XCV VVAR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 pF takes the power-up kick, 25 ns with XRV
+
+* Bias the divider clock switches from an lvt replica
+XP6 VCK PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 30 uA
+XCK VCK VCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the switch overdrive, so VCK tracks the lvt threshold
+
+* Replica of a quad switch at 10 uA
+XP3 VB PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half a finger, 10 uA
+XR VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of a switch, so VB sits near threshold
+
+* Fast-charge VB with a tenfold replica until VCO_EN rises
+XP4 VBS PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 uA, ten times the replica
+XP5 VB VCO_EN VBS VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, drop under 50 mV
+XRB VBD VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as XR, so VB lands on its target
+XSB VB VCO_ENB VBD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tenfold diode after the boost
+XCB VB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF holds VB against the gate resistors
+
+* Hold VB low in power-down
+XPV VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VB is a DC node, so a pull-down is safe here
+.ends bias

@@ -1,0 +1,27 @@
+* LO chain without the tank
+.include bias.sp
+.include header.sp
+.include buffer.sp
+.include lo_core.sp
+
+.subckt lo_chain VDD VSS BIAS_EN VCO_EN DIV_RST IBIAS TP TN VDDV NBIAS VVAR RFP RFN IP IN QP QN
+
+* Buffer the enables on VDD
+XE1 BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
+XE2 BIAS_ENB VSS VSS VDD VDD BIAS_ENI sky130_fd_sc_hd__inv_2
+XE3 VCO_EN VSS VSS VDD VDD VCO_ENB sky130_fd_sc_hd__inv_8
+XE4 VCO_ENB VSS VSS VDD VDD VCO_ENI sky130_fd_sc_hd__inv_2
+XE5 DIV_RST VSS VSS VDD VDD RSTI sky130_fd_sc_hd__buf_2
+
+* Gate the bias, VCO and divider domains
+XHB VDD VDDB BIAS_ENB VSS header units=1
+XHV VDD VDDV VCO_ENB VSS header units=2
+XHD VDD VDDD VCO_ENB VSS header units=4
+
+* Bias the tails, varactor, clock switches and quad gates
+XB VDD VDDB VSS IBIAS BIAS_ENI BIAS_ENB VCO_ENI VCO_ENB NBIAS VVAR VB VCK bias
+
+* Buffer the tank and make the LO
+XBF VDDV VSS TP TN CKP CKN NBIAS buffer
+XC VDDD VSS CKP CKN RSTI VCK VB RFP RFN IP IN QP QN lo_core
+.ends lo_chain

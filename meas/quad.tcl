@@ -1,0 +1,37 @@
+# Quadrature measurement
+
+source [file join [file dirname [info script]] lo.tcl]
+
+lo::run {
+    # Read the run
+    set vdd [lo::environment SIGNOFF_VDD]
+    set data [lo::read_data [lo::data_file quad.dat] time {gi gib gq gqb vb}]
+    set time [dict get $data time]
+
+    # Split the LO into cycles
+    set inphase [lo::difference [dict get $data gi] [dict get $data gib]]
+    set quadrature [lo::difference [dict get $data gq] [dict get $data gqb]]
+    set cycles [lo::cycles $time $inphase $quadrature [expr {0.05 * $vdd}]]
+    if {[llength $cycles] < 16} {
+        lo::fail "[llength $cycles] LO cycles in the run, 16 needed"
+    }
+    set lastCycles [lrange $cycles end-15 end]
+    set start [dict get [lindex $lastCycles 0] start]
+    set stop [dict get [lindex $lastCycles end] end]
+
+    # Check that the LO runs to the end
+    if {[lindex $time end] - $stop > 2.0 * ($stop - $start) / 16.0} {
+        lo::fail "the LO stops at [format %.6g $stop] s, before the end of the run"
+    }
+
+    # Measure phase and gate bias
+    lo::figure err_deg [lo::phase_error [lo::mean_phase $lastCycles]]
+    set gates {}
+    foreach a [dict get $data gi] b [dict get $data gib] \
+            c [dict get $data gq] d [dict get $data gqb] {
+        lappend gates [expr {($a + $b + $c + $d) / 4.0}]
+    }
+    set offset [expr {[lo::average $time $gates $start $stop]
+        - [lo::average $time [dict get $data vb] $start $stop]}]
+    lo::figure gate_dc_minus_vb_mv [expr {$offset * 1e3}]
+}

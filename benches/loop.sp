@@ -8,7 +8,7 @@ rin source in 800
 
 * Stage under test, loaded by the next stage
 xs vdd 0 in x y rb lo_selfbias
-xl vdd 0 y z lo_inverter wn=3
+xl vdd 0 y z 0 vdd vdd 0 lo_gate
 
 * Break the loop at the feedback resistor
 lbreak y rb 1e9

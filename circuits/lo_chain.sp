@@ -12,6 +12,7 @@ XE2 BIAS_ENB VSS VSS VDD VDD BIAS_ENI sky130_fd_sc_hd__inv_2
 XE3 VCO_EN VSS VSS VDD VDD VCO_ENB sky130_fd_sc_hd__inv_8
 XE4 VCO_ENB VSS VSS VDD VDD VCO_ENI sky130_fd_sc_hd__inv_2
 XE5 DIV_RST VSS VSS VDD VDD RSTI sky130_fd_sc_hd__buf_2
+XE6 DIV_RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_2 $ reset level for the complementary drivers
 
 * Gate the bias, VCO and divider domains
 XHB VDD VDDB BIAS_ENB VSS header units=1
@@ -23,5 +24,5 @@ XB VDD VDDB VSS IBIAS BIAS_ENI BIAS_ENB VCO_ENI VCO_ENB NBIAS VVAR VB VCK bias
 
 * Buffer the tank and make the LO
 XBF VDDV VSS TP TN CKP CKN NBIAS buffer
-XC VDDD VSS CKP CKN RSTI VCK VB RFP RFN IP IN QP QN lo_core
+XC VDDD VSS CKP CKN RSTI RSTB VCK VB RFP RFN IP IN QP QN lo_core
 .ends lo_chain

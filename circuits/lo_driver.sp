@@ -14,10 +14,25 @@ XP Y A VDDD VDDD sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*w
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ size set by the caller
 .ends lo_inverter
 
+* Inverter stage with a reset level
+* Every driver carries all six devices, so the four phases load and drive
+* alike. PD and PEB high force Y low, and PUB and NE low force Y high. The
+* series device opens in reset to keep the pull from fighting the stage.
+.subckt lo_gate VDDD VSS A Y PEB NE PUB PD
+XPS P1 PEB VDDD VDDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ series PMOS, three times XP so the stack keeps three quarters of its drive
+XP Y A P1 VDDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same input load on Y1 as an inverter with wn=3
+XN Y A N1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the PMOS, equal edges
+XNS N1 NE VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ series NMOS, three times XN
+XPU Y PUB VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ reset pull-up, only holds a node that nothing else drives
+XPD Y PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset pull-down, as XPU
+.ends lo_gate
+
 * One LO phase, inverting, with a weak tie to its complement
-.subckt lo_driver VDDD VSS IN OUT G TIE TIEB
+* Force the second stage in reset to hold the pair's mean at the quad gates
+* near VDD/2. A common-mode step at divider release would otherwise pull VB.
+.subckt lo_driver VDDD VSS IN OUT G TIE TIEB PEB NE PUB PD
 XS VDDD VSS IN X Y1 Y1 lo_selfbias
-XI2 VDDD VSS Y1 TIE lo_inverter wn=3 $ fanout of about two
+XI2 VDDD VSS Y1 TIE PEB NE PUB PD lo_gate $ fanout of about two, forced in reset
 XI3 VDDD VSS TIE OUT lo_inverter wn=6 $ drives 0.1 pF at the quad coupling with 30 ps edges
 
 * Tie to the complementary phase

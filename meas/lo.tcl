@@ -354,6 +354,18 @@ proc lo::frequency {times values start stop {level 0.0} {hysteresis 0.0}} {
         / ([lindex $crossings end] - [lindex $crossings 0])}
 }
 
+# Check that a divided frequency is half the source frequency
+# Returns 1 when 2 * divided / source lies within the relative tolerance of 1.
+proc lo::is_half {source divided tolerance} {
+    if {![string is double -strict $source] || !($source > 0.0)} {
+        fail "source frequency '$source' is not a positive number"
+    }
+    if {![string is double -strict $divided]} {
+        fail "divided frequency '$divided' is not a number"
+    }
+    expr {abs(2.0 * $divided / $source - 1.0) <= $tolerance}
+}
+
 # Wrap an angle into -180 to 180 degrees
 proc lo::wrap {degrees} {
     set wrapped [expr {fmod($degrees + 180.0, 360.0)}]

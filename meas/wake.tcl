@@ -22,7 +22,7 @@ lo::run {
     # Read the run
     set vdd [lo::environment SIGNOFF_VDD]
     set data [lo::read_data [lo::data_file wake.dat] time \
-        {pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb}]
+        {pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb vddv vddd vddb itail}]
     set time [dict get $data time]
     set runEnd [lindex $time end]
 
@@ -65,12 +65,34 @@ lo::run {
         [expr {0.1 * $tankAmplitude}]]
     set loFrequency [expr {1.0 / $period}]
     set vcoOk [expr {$tankAmplitude >= 0.9 * $finalAmplitude
-        && abs($loFrequency - $vcoFrequency / 2.0) <= 0.005 * $vcoFrequency / 2.0}]
+        && [lo::is_half $vcoFrequency $loFrequency 0.005]}]
     lo::figure vco_ok $vcoOk
     lo::figure vco_amp_v $tankAmplitude
     lo::figure f_vco_ghz [expr {$vcoFrequency * 1e-9}]
     lo::figure f_lo_ghz [expr {$loFrequency * 1e-9}]
     lo::figure ready_ns [expr {($readyTime - $pdTime) * 1e9}]
+
+    # Check the rails in power-down and the bias settling
+    # The highest gated rail over the 2 ns before PD falls shows a header
+    # left partly on. The tail current when DIV_RST falls, against its final
+    # value, and VB at LO_READY against its final value show the bias slot.
+    set railPeaks [lmap name {vddv vddd vddb} {
+        lindex [lo::extremes $time [dict get $data $name] [expr {$pdTime - 2e-9}] $pdTime] 1
+    }]
+    lo::figure rails_pd_mv [expr {1e3 * [tcl::mathfunc::max {*}$railPeaks]}]
+    set releaseTime [lo::next_edge [lo::falls $time [dict get $data rst] $half] $pdTime]
+    if {$releaseTime eq ""} {
+        lo::fail "DIV_RST never falls through VDD/2 after PD falls"
+    }
+    set itail [dict get $data itail]
+    set finalTail [lo::average $time $itail $tailStart $runEnd]
+    if {!($finalTail > 0.0)} {
+        lo::fail "the final VCO tail current is not positive"
+    }
+    lo::figure tail_rst_pct [expr {100.0 * [lo::value_at $time $itail $releaseTime] / $finalTail}]
+    set vb [dict get $data vb]
+    lo::figure vb_err_mv [expr {1e3 * ([lo::average $time $vb $start $stop]
+        - [lo::average $time $vb $tailStart $runEnd])}]
     if {!$vcoOk} {
         lo::note "VCO not settled or LO not at half its frequency at LO_READY\
                   (final tank amplitude [format %.4g $finalAmplitude] V)"

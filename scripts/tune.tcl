@@ -129,7 +129,7 @@ proc measure {code vctrl} {
         [expr {$vco / 1e9}] [expr {$divided / 1e9}] [expr {($tankMax - $tankMin) / 2.0}] $gatePeak]
 
     # Refuse a divider that miscounts
-    if {abs(2.0 * $divided / $vco - 1.0) > $::ratioTolerance} {
+    if {![lo::is_half $vco $divided $::ratioTolerance]} {
         lo::fail [format "divided LO %.5f GHz is not half the VCO %.5f GHz (band code %d, VCTRL %s V)" \
             [expr {$divided / 1e9}] [expr {$vco / 1e9}] $code $vctrl]
     }

@@ -543,15 +543,48 @@ test loop-worst-first {the worse of two crossings, placed first} -body {
         [near [dict get $margin ugf_hz] [expr {10.0 ** 7.6}] 1e3]
 } -result {ok ok}
 
+# Division check
+
+test half-exact {an LO at exactly half the VCO is half} -body {
+    lo::is_half 4.9e9 2.45e9 0.001
+} -result 1
+
+test half-inside {an LO 0.08% above and below half is half at 0.1%} -body {
+    list [lo::is_half 4.9e9 [expr {2.45e9 * 1.0008}] 0.001] \
+        [lo::is_half 4.9e9 [expr {2.45e9 * 0.9992}] 0.001]
+} -result {1 1}
+
+test half-outside {an LO 0.12% above and below half is not half at 0.1%} -body {
+    list [lo::is_half 4.9e9 [expr {2.45e9 * 1.0012}] 0.001] \
+        [lo::is_half 4.9e9 [expr {2.45e9 * 0.9988}] 0.001]
+} -result {0 0}
+
+test half-miscount {a divider that does not divide or runs free is not half} -body {
+    list [lo::is_half 4.9e9 4.9e9 0.001] [lo::is_half 4.9e9 2.2e9 0.001] \
+        [lo::is_half 4.9e9 1.225e9 0.001]
+} -result {0 0 0}
+
+test half-swapped {the VCO passed as the divided frequency is not half} -body {
+    lo::is_half 2.45e9 4.9e9 0.001
+} -result 0
+
+test half-garbled {a garbled or zero frequency fails} -body {
+    list [failure {lo::is_half 0.0 2.45e9 0.001}] [failure {lo::is_half 4.9e9 x 0.001}]
+} -match glob -result {{failed: *not a positive number} {failed: *not a number}}
+
 # Wake script
 
 # Write a wake run
 # PD falls at 5 ns and LO_READY rises at 25 ns. The driver outputs are at the
 # given share of full swing until 40.05 ns and at full swing after it. The
-# supply current steps from 12 to 10 mA at 40 ns.
+# supply current steps from 12 to 10 mA at 40 ns. The gated rails sit at
+# their given levels in mV until 5.5 ns and ramp to 1.8 V after it. DIV_RST
+# falls at 20.05 ns, where the tail current, ramping from 0 at 0 ns to 2 mA at
+# 30 ns, is at 66.83% of its final value. VB is at vb_early V until 40 ns and
+# at 0.5 V after it.
 proc wake_case {name args} {
     set options [dict merge {lo 2.5e9 vco 5e9 lag 84 li 0.8 lib 0.85 lq 0.85 lqb 0.85
-        tank_early 1.0 drop {} corrupt 0} $args]
+        tank_early 1.0 vddv 20 vddd 30 vddb 10 vb_early 0.5 drop {} corrupt 0} $args]
     dict with options {}
     set folder [case_folder $name]
     set times [grid 60e-9 6e-12]
@@ -574,7 +607,11 @@ proc wake_case {name args} {
         tp [sample $times "1.2 + 0.5 * (\$t < 40e-9 ? $tank_early : 1.0) * sin(2.0 * \$::pi * $vco * \$t)"] \
         tn [sample $times "1.2 - 0.5 * (\$t < 40e-9 ? $tank_early : 1.0) * sin(2.0 * \$::pi * $vco * \$t)"] \
         idd [sample $times "(\$t < 25e-9 ? 1e-3 : \$t < 40e-9 ? 12e-3 : 10e-3) + 1e-3 * sin(2.0 * \$::pi * $vco * \$t)"] \
-        vb [lmap t $times {expr {0.5}}]]
+        vb [sample $times "\$t < 40e-9 ? $vb_early : 0.5"] \
+        vddv [lmap t $times {ramp $t [expr {$vddv * 1e-3}] 1.8 5.5e-9 1e-9}] \
+        vddd [lmap t $times {ramp $t [expr {$vddd * 1e-3}] 1.8 5.5e-9 1e-9}] \
+        vddb [lmap t $times {ramp $t [expr {$vddb * 1e-3}] 1.8 5.5e-9 1e-9}] \
+        itail [sample $times "2e-3 * min(\$t / 30e-9, 1.0)"]]
     set columns [dict remove $columns {*}$drop]
     set path [file join $folder wake.dat]
     write_data $path [dict keys $columns] [dict values $columns]
@@ -592,7 +629,8 @@ proc wake_case {name args} {
 
 set wakeFigures {vco_ok 1 0 vco_amp_v 1.0 0.01 f_vco_ghz 5.0 0.001 f_lo_ghz 2.5 0.001
     ready_ns 20.0 0.001 swing_pct 80.0 0.1 quad_err_deg 6.0 0.02 awake_ns 35.0 0.01
-    idd_ma 10.0 0.01 vb_v 0.5 1e-6}
+    idd_ma 10.0 0.01 vb_v 0.5 1e-6 rails_pd_mv 30.0 0.01 tail_rst_pct 66.83 0.05
+    vb_err_mv 0.0 1e-3}
 
 test wake-li-smallest {wake figures with I the smallest swing} -body {
     check_figures [run_script wake [wake_case wake-li] {SIGNOFF_VDD 1.8}] $wakeFigures
@@ -622,6 +660,31 @@ test wake-vco-growing {a tank at half its final amplitude fails the VCO check} -
     check_figures [run_script wake [wake_case wake-growing tank_early 0.5] {SIGNOFF_VDD 1.8}] \
         {vco_ok 0 0 vco_amp_v 0.5 0.01 f_lo_ghz 2.5 0.001 swing_pct none 0 awake_ns none 0}
 } -result {code 0}
+
+test wake-rail-first {the highest rail before PD falls, placed first} -body {
+    check_figures [run_script wake [wake_case wake-rail-v vddv 40 vddd 10 vddb 25] {SIGNOFF_VDD 1.8}] \
+        {rails_pd_mv 40.0 0.01}
+} -result {code 0}
+
+test wake-rail-last {the highest rail before PD falls, placed last} -body {
+    check_figures [run_script wake [wake_case wake-rail-b vddv 25 vddd 10 vddb 40] {SIGNOFF_VDD 1.8}] \
+        {rails_pd_mv 40.0 0.01}
+} -result {code 0}
+
+test wake-vb-low {VB 20 mV below its final value at LO_READY} -body {
+    check_figures [run_script wake [wake_case wake-vb-low vb_early 0.48] {SIGNOFF_VDD 1.8}] \
+        {vb_err_mv -20.0 0.01 vb_v 0.48 1e-6}
+} -result {code 0}
+
+test wake-vb-high {VB 20 mV above its final value at LO_READY} -body {
+    check_figures [run_script wake [wake_case wake-vb-high vb_early 0.52] {SIGNOFF_VDD 1.8}] \
+        {vb_err_mv 20.0 0.01}
+} -result {code 0}
+
+test wake-no-tail {a wake run without the tail current fails and prints nothing} -body {
+    set result [run_script wake [wake_case wake-notail drop itail] {SIGNOFF_VDD 1.8}]
+    list [dict get $result code] [dict size [dict get $result figures]]
+} -result {1 0}
 
 test wake-missing-column {a wake run without vb fails and prints nothing} -body {
     set result [run_script wake [wake_case wake-novb drop vb] {SIGNOFF_VDD 1.8}]

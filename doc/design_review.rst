@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+This table tracks the findings of the design review of the plan (R1 to R12)
+and the cases of its second reading (S1 and S2). For each one it gives the
+case that fails, the fix in the circuit, logic or benches, and the run that
+covers it. Unless a row says otherwise, its figures come from the last whole
+``signoff run signoff/hohlo.toml`` on the schematic, the run whose table the
+README gives. No layout has been extracted yet, so no figure here comes from
+an extracted netlist.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - R1
+     - The sequencer's flops and clock buffers toggle on CLK32 in power-down and take several uA at ff_hot.
+     - CLK32 is gated at its root by PD, and every state flop stays in reset until a two-flop synchronizer releases it (``rtl/hohlo_seq.sv``).
+     - The pd bench at ff_hot with CLK32 running and the synthesised sequencer as kit-cell transistors prints seq_ua. The wake bench releases PD 100 ps after a CLK32 rising edge. The logic bench that sweeps eight or more release phases belongs to the seq bench.
+     - pd and wake: made. seq_ua is 0.012 uA of 0.376 uA at ff_hot, and ready_ns at ss_cold is 188.5 ns. The seq bench is not built yet and stands in the pending list.
+   * - R2
+     - The 100 uA bench current flows to VSS in power-down, and an ideal source into an opened pin stops the simulation.
+     - A series switch (XSN, XSP in ``bias``) opens IBIAS from the diode in power-down. The benches feed IBIAS from a PMOS mirror with real compliance.
+     - The pd bench at ff_hot prints ibias_ua beside idd_ua. The wake bench at ss_cold prints the tail current when DIV_RST falls.
+     - Made. At ff_hot ibias_ua is 0.353 uA and idd_ua 0.023 uA. tail_rst_pct is 100.1% at ss_cold.
+   * - R3
+     - A divider sized for 4.80 to 4.96 GHz miscounts at the ends of the tuning map and steers the band search.
+     - The divider is sized for the whole map. The tune bench stops with an error when the divided LO is not half the VCO within 0.1% (``lo::is_half``, with its own tests).
+     - The tune bench at every corner prints the VCO frequency, the code and varactor_peak_v. A divider sweep from 4.5 to 5.4 GHz at ss_cold and ff_hot.
+     - Tune: made. Every transient it ran divided within 0.1%, from 4.44 GHz (code 7 at ss_cold) to 5.89 GHz (code 0 at ff_hot). That spans 4.5 to 5.4 GHz at ss_cold but not below 4.64 GHz at ff_hot. The sweep itself is not built yet and stands in the pending list.
+   * - R4
+     - The quadrature mismatch budget does not close for 30 samples within 5 degrees.
+     - The nominal error at ss_cold is held within 1.5 degrees and the mismatch sigma within 1.0 degree. The nominal error is 0.005 degrees at ss_cold in the quad bench.
+     - The locked 30-sample quadrature_mismatch row at ss_cold, and a 300-sample target outside CI that records sigma.
+     - The 30 samples ran and were met, from 0.14 to 3.43 degrees (limit 5). The 300-sample target is not built yet and stands in the pending list, so the sigma has not been computed and the 1.0 degree budget is not shown.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - R5
+     - A varactor gate that follows VDD overstresses its oxide at ff_hot, and its C-V centre moves with VDD.
+     - The varactors are AC-coupled through MIM and biased at VVAR (about 1.15 V from the bias block) through res_high_po.
+     - The tune bench prints varactor_peak_v at every corner. The project row varactor_stress holds it to 1.98 V.
+     - Made. The worst is 1.099 V at ss_cold.
+   * - R6
+     - VB and the mirror are not settled by the end of the bias slot, and no wake row sees it.
+     - VB is charged by a tenfold replica until VCO_EN. The driver second stage forces I and Q high and Ib and Qb low in reset, so the divider release puts no common-mode step on the quad gates. Before that fix VB sat 270 mV below its final value at LO_READY at tt.
+     - The wake bench prints vb_err_mv at LO_READY and tail_rst_pct when DIV_RST falls, at every corner. The project rows wake_vb_settled (within 30 mV) and wake_tail_settled (95 to 105%) hold them.
+     - Made. vb_err_mv is 11.6, 18.0 and 12.2 mV at tt, ss_cold and ff_hot. tail_rst_pct is 98.9 to 100.1%.
+   * - R7
+     - AC-coupled quad gates and band-bank nodes swing below VSS, so an NMOS pull-down on them conducts backwards.
+     - No NMOS pull-down sits on an AC-coupled node. PD pulls VB, and the off bank nodes are biased to the gated VDD through res_high_po.
+     - The quad bench prints gate_dc_minus_vb_mv at every corner. The gain bench does not print it.
+     - Made. 5.8, 11.9 and 4.9 mV at tt, ss_cold and ff_hot.
+   * - R8
+     - The model bench's own VCO transient has no start-up kick.
+     - The model bench will use the seeded trrandom kick of the tune and wake benches.
+     - The model bench prints the VCO amplitude before it measures frequency.
+     - Not made. The model bench is not built yet and stands in the pending list.
+   * - R9
+     - Bridges at a fixed level leave the hvt headers partly on, so the rails charge in power-down and the wake looks faster than it is.
+     - The d_cosim bridges drive kit inverters and buffers on VDD, and PD is high for 125 ns before release. Each header now also has an NMOS that holds its rail at VSS in power-down. Before that fix the bias rail floated at 731 mV at tt.
+     - The wake bench prints rails_pd_mv, the highest of the three gated rails over the 2 ns before PD falls. The project row wake_rails_off holds it within 50 mV.
+     - Made. Below 0.002 mV at every corner.
+   * - R10
+     - With VDD ramping while PD is low, the registers start anywhere and LO_READY can be high with VCO_EN low.
+     - The datasheet will require PD high while VDD ramps.
+     - An Icarus run from random register states that never shows LO_READY high with VCO_EN low.
+     - Not made. The run and the datasheet are not built yet and stand in the pending list.
+   * - R11
+     - The MIM spread is larger than the plan's 11%, so the chosen code can land on the end of the bank.
+     - The bank is sized from the kit model at the extremes, with a spare code at each end at tt.
+     - The tune bench reports the chosen code at ss_cold and ff_hot.
+     - Made. The codes are 4, 2 and 6 at tt, ss_cold and ff_hot.
+   * - R12
+     - An exhaustive band search of sixteen transients can pass the 30-minute limit of a run.
+     - The search estimates the code from codes 0 and 7 at 0.9 V, verifies it at both ends of the control range and tries one neighbour on a miss, so it runs at most six transients.
+     - The per-run times at ss_cold in the CI log.
+     - In part. The CI log gives only the whole spec check's time. In the last whole run on this machine the tune bench at ss_cold ran six transients in about seven minutes, as read from its log files.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - S1
+     - With a dead or late VCO the divider runs free in quadrature, and the wake rows could pass without a valid LO.
+     - The wake measurement checks at LO_READY that the tank is at 90% of its final amplitude and that the LO is half the VCO frequency within 0.5%. Without both it prints vco_ok = 0 and no swing, quadrature or awake figure.
+     - The wake bench at every corner. The project row wake_vco_started holds vco_ok at 1.
+     - Made. vco_ok is 1 at every corner. In a ``signoff sim`` run at ss_cold with the VCO tail gate tied to VSS in a scratch copy, the divider ran free at 2.375 GHz within 0.1 degree of quadrature, but the drivers reached only 7.7% swing. That run printed vco_ok = 0 and no swing, quadrature or awake figure.
+   * - S2
+     - Tune, quad and gain are judged with bench sources standing in for the bias block and headers.
+     - The tune, quad, gain and leak benches instantiate ``lo_chain``, which holds the bias block, the three headers and the kit enable buffers, fed only from VDD, the 100 uA IBIAS source and the enables.
+     - The tune, quad, gain and leak benches at every corner.
+     - Made. Every tuning, quadrature and gain row is met at every corner.

@@ -10,21 +10,34 @@ HOHLO is a power-gated quadrature LO and I/Q passive down-conversion macro on SK
 
 ## Results
 
-Figures from `signoff sim` runs of the schematic (not a whole `signoff run`, which has not been made yet).
+Every figure below comes from the schematic, in the last whole `signoff run signoff/hohlo.toml`. Its verdict was SIGNOFF OPEN, because the model, seq and flow benches are not built yet. No layout has been drawn or extracted, so no figure comes from an extracted netlist. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| tune f_low_ghz / f_high_ghz (code) | 2.289 / 2.535 (4) | 2.288 / 2.552 (2) | 2.318 / 2.543 (6) |
-| quad err_deg | 0.0006 | 0.0023 | 0.0006 |
-| gain conv_db | -4.08 | -4.12 | -4.15 |
-| leak lo_rf_dbm | -66.1 | -62.9 | -68.5 |
-| loop pm_deg | 69.7 | 62.2 | 79.5 |
-| pd ipd_ua | | | 0.37 |
-| wake awake_ns, idd_ma | 126.0, 7.62 (plain ngspice run of the wake deck) | not run | not run |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Divided LO at VCTRL = 0.2 V (GHz) | at most 2.400 | 2.290 (code 4) | 2.289 (code 2) | 2.318 (code 6) |
+| Divided LO at VCTRL = 1.6 V (GHz) | at least 2.480 | 2.535 | 2.553 | 2.543 |
+| PD low to LO_READY (ns) | at most 250 | 188.5 | 188.5 | 188.5 |
+| Smallest driver swing at LO_READY (% of VDD) | at least 90 | 98.3 | 95.7 | 96.0 |
+| Quadrature error at LO_READY (deg) | at most 10 | 0.0001 | 0.005 | 0.003 |
+| Awake time, main_typical (ns) | at most 250 | 188.5 | | |
+| Quadrature error at the quads (deg) | at most 3 | 0.0008 | 0.005 | 0.002 |
+| Quadrature error, 30 mismatch samples (deg) | at most 5 | | 0.14 to 3.43 | |
+| Conversion gain, lower of I and Q (dB) | at least -6 | -4.25 | -4.56 | -4.22 |
+| I/Q gain mismatch (dB) | at most 0.5 | 0.08 | 0.11 | 0.01 |
+| Active supply current (mA) | at most 16 | 7.61 | | |
+| Power-down current into VDD and IBIAS (uA) | at most 5 | | | 0.376 |
+| Driver input loop phase margin (deg) | at least 60 | 70.6 | 62.4 | 79.9 |
+| LO leakage at the RF port, stretch (dBm) | at most -50 | -66.2 | -62.3 | -68.9 |
+
+The project adds rows of its own for faults found in the design review. At every corner the VCO was running at LO_READY with the LO at half its frequency, the gated rails sat below 0.002 mV before PD fell, the VCO tail current was within 1.1% of its final value when DIV_RST fell, VB was within 18 mV of its final value at LO_READY, and the varactor gate-to-channel peak was at most 1.10 V. `doc/design_review.rst` gives each finding with its run.
+
+Not built yet, and listed in `signoff/pending`: the Python model and its bench, the sequencer's self-checking bench and flow, the layout of lo_core and its analog configuration, the four planted faults, the datasheet, and three runs of the design review (the 300-sample mismatch run, the random-state sequencer run and the divider sweep).
 
 ## Use
 
-You need `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off.
+You need ngspice 45, Icarus Verilog, Yosys, tclsh with tcllib, and `signoff`, the project's sign-off command. `signoff` is a required tool, and only a run whose last line is SIGNOFF PASS is signed off.
 
-    make        # whole-circuit wake bench at tt
-    make test   # measurement tests and signoff run on each configuration
+    make        # whole-circuit wake bench at tt, with its figures
+    make test   # measurement tests, then signoff run on each configuration in signoff/
+
+`.ci/run` installs what is missing and runs `make test`, then prints `signoff/pending`.

@@ -91,8 +91,8 @@ lo::run {
     }
     lo::figure tail_rst_pct [expr {100.0 * [lo::value_at $time $itail $releaseTime] / $finalTail}]
     set vb [dict get $data vb]
-    lo::figure vb_err_mv [expr {1e3 * ([lo::average $time $vb $start $stop]
-        - [lo::average $time $vb $tailStart $runEnd])}]
+    set vbReady [lo::average $time $vb $start $stop]
+    lo::figure vb_err_mv [expr {1e3 * ($vbReady - [lo::average $time $vb $tailStart $runEnd])}]
     if {!$vcoOk} {
         lo::note "VCO not settled or LO not at half its frequency at LO_READY\
                   (final tank amplitude [format %.4g $finalAmplitude] V)"
@@ -128,5 +128,5 @@ lo::run {
 
     # Average supply current and gate bias
     lo::figure idd_ma [expr {[lo::average $time [dict get $data idd] $tailStart $runEnd] * 1e3}]
-    lo::figure vb_v [lo::average $time [dict get $data vb] $start $stop]
+    lo::figure vb_v $vbReady
 }

@@ -44,7 +44,7 @@ ikick xdut.tp xdut.tn dc 0 trrandom(2 9.973p 0 1.3u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(lo_ready) v(xdut.div_rst) v(xdut.xc.xc.li) v(xdut.xc.xc.lib) v(xdut.xc.xc.lq) v(xdut.xc.xc.lqb) v(xdut.xc.xc.gi) v(xdut.xc.xc.gib) v(xdut.xc.xc.gq) v(xdut.xc.xc.gqb) v(xdut.tp) v(xdut.tn) i(vdd) v(xdut.xc.vb) v(xdut.vddv) v(xdut.xc.vddd) v(xdut.xc.vddb) @m.xdut.xv.xm3.msky130_fd_pr__nfet_01v8[id]
+save v(pd) v(lo_ready) v(xdut.div_rst) v(xdut.xc.xc.li) v(xdut.xc.xc.lib) v(xdut.xc.xc.lq) v(xdut.xc.xc.lqb) v(xdut.xc.xc.gi) v(xdut.xc.xc.gib) v(xdut.xc.xc.gq) v(xdut.xc.xc.gqb) v(xdut.tp) v(xdut.tn) i(vdd) v(xdut.xc.vb) v(xdut.vddv) v(xdut.xc.vddd) v(xdut.xc.vddb) v(ibias) v(xdut.xc.rsti) @m.xdut.xv.xm3.msky130_fd_pr__nfet_01v8[id]
 tran 2p 390n 0 5p
 let pd = v(pd)
 let ready = v(lo_ready)
@@ -64,7 +64,9 @@ let vb = v(xdut.xc.vb)
 let vddv = v(xdut.vddv)
 let vddd = v(xdut.xc.vddd)
 let vddb = v(xdut.xc.vddb)
+let ibias = v(ibias)
+let rsti = v(xdut.xc.rsti)
 let itail = @m.xdut.xv.xm3.msky130_fd_pr__nfet_01v8[id]
-wrdata wake.dat pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb vddv vddd vddb itail
+wrdata wake.dat pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb vddv vddd vddb itail ibias rsti
 .endc
 .end

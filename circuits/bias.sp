@@ -1,12 +1,15 @@
 * Bias and switch-gate replica
 .subckt bias VDD VDDB VSS IBIAS EN ENB VCO_EN VCO_ENB NBIAS VVAR VB VCK
 
-* Open the bench current in power-down
-XSN IBIAS EN NBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XSP, under 1 kohm across the 0.6 to 1 V pin range
+* Close the diode only while enabled
+* The switch sits between the diode's drain and its gate, so it carries no DC
+* current and the pin keeps the headroom of a bare diode. In power-down the
+* gate is clamped, the diode is off, and the pin has no path to VSS.
+XSN IBIAS EN NBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate charge only, sized to settle the mirror gates inside the bias slot
 XSP IBIAS ENB NBIAS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the switch near the rail at 1.62 V
 
 * Mirror diode
-XD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of every tail, 0.35 V overdrive at 100 uA
+XD IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of every tail, 0.35 V overdrive at 100 uA
 
 * Clamp the mirror gate in power-down
 XPB NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the tails off while ENB is high
@@ -23,7 +26,7 @@ XRV VVAR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12 $ about 5.9 kohm sets 1.1
 XCV VVAR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 pF takes the power-up kick, 25 ns with XRV
 
 * Bias the divider clock switches from an lvt replica
-XP6 VCK PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 30 uA
+XP6 VCK PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 uA
 XCK VCK VCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the switch overdrive, so VCK tracks the lvt threshold
 
 * Replica of a quad switch at 10 uA

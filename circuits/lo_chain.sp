@@ -11,12 +11,12 @@ XE1 BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
 XE2 BIAS_ENB VSS VSS VDD VDD BIAS_ENI sky130_fd_sc_hd__inv_2
 XE3 VCO_EN VSS VSS VDD VDD VCO_ENB sky130_fd_sc_hd__inv_8
 XE4 VCO_ENB VSS VSS VDD VDD VCO_ENI sky130_fd_sc_hd__inv_2
-XE5 DIV_RST VSS VSS VDD VDD RSTI sky130_fd_sc_hd__buf_2
+XE5 DIV_RST VSS VSS VDD VDD RSTI sky130_fd_sc_hd__buf_4 $ stiff against the clock ripple that couples into RSTI through the reset devices
 XE6 DIV_RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_2 $ reset level for the complementary drivers
 
 * Gate the bias, VCO and divider domains
 XHB VDD VDDB BIAS_ENB VSS header units=1
-XHV VDD VDDV VCO_ENB VSS header units=2
+XHV VDD VDDV VCO_ENB VSS header units=3
 XHD VDD VDDD VCO_ENB VSS header units=4
 
 * Bias the tails, varactor, clock switches and quad gates

@@ -609,3 +609,177 @@ proc lo::loop_margin {frequencies real imaginary} {
     dict create pm_deg $margin ugf_hz $unity \
         dc_gain_db [expr {20.0 * log10([lindex $magnitudes 0])}]
 }
+
+# Highest value of several columns over a window
+# Returns the value and the name of the column that holds it.
+proc lo::highest {times data names start stop} {
+    if {![llength $names]} {
+        fail "no columns to search for a peak"
+    }
+    set peak {}
+    foreach name $names {
+        if {![dict exists $data $name]} {
+            fail "no column $name to search for a peak"
+        }
+        set high [lindex [extremes $times [dict get $data $name] $start $stop] 1]
+        if {$peak eq "" || $high > $peak} {
+            set peak $high
+            set where $name
+        }
+    }
+    list $peak $where
+}
+
+# Smallest peak-to-peak swing of several columns over a window
+# Returns the swing and the name of the column that has it.
+proc lo::smallest_swing {times data names start stop} {
+    if {![llength $names]} {
+        fail "no columns to measure a swing on"
+    }
+    set least {}
+    foreach name $names {
+        if {![dict exists $data $name]} {
+            fail "no column $name to measure a swing on"
+        }
+        set swing [swing $times [dict get $data $name] $start $stop]
+        if {$least eq "" || $swing < $least} {
+            set least $swing
+            set where $name
+        }
+    }
+    list $least $where
+}
+
+# Longest unbroken run of passing points in a sweep
+# The frequencies must rise. Returns the first and last frequency of the
+# longest run of passes, the lower run where two are equally long.
+proc lo::pass_range {frequencies passes} {
+    if {[llength $frequencies] != [llength $passes]} {
+        fail "[llength $frequencies] frequencies and [llength $passes] results"
+    }
+    set previous {}
+    foreach frequency $frequencies pass $passes {
+        if {![finite $frequency]} {
+            fail "sweep frequency '$frequency' is not a number"
+        }
+        if {$previous ne "" && $frequency <= $previous} {
+            fail "sweep frequencies do not rise at $frequency"
+        }
+        if {$pass ni {0 1}} {
+            fail "sweep result '$pass' is neither 0 nor 1"
+        }
+        set previous $frequency
+    }
+    set best {}
+    set bestLength 0
+    set runStart {}
+    set runLength 0
+    foreach frequency $frequencies pass $passes {
+        if {!$pass} {
+            set runLength 0
+            continue
+        }
+        if {$runLength == 0} {
+            set runStart $frequency
+        }
+        incr runLength
+        if {$runLength > $bestLength} {
+            set bestLength $runLength
+            set best [list $runStart $frequency]
+        }
+    }
+    if {!$bestLength} {
+        fail "no point of the sweep passes"
+    }
+    return $best
+}
+
+# Read a SPICE number with its scale suffix
+proc lo::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} \
+            $text -> mantissa suffix]} {
+        fail "'$text' is not a SPICE number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# Total wiring capacitance on nets of one subcircuit
+# Every capacitor element that touches a net counts in full, whatever its other
+# end, because a coupling capacitor loads the net as much as one to VSS.
+# Returns the totals in farads in the order of the nets. A net with no
+# capacitor fails, because a net name that the extraction does not use would
+# otherwise read as an unloaded net.
+proc lo::net_capacitance {path subckt nets} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set inside 0
+    set found 0
+    foreach net $nets {
+        set total([string tolower $net]) 0.0
+        set count([string tolower $net]) 0
+    }
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $subckt]}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match c* $first]} {
+            continue
+        }
+        if {[llength $words] < 4} {
+            fail "$path: capacitor line '$line' has too few fields"
+        }
+        set value [spice_number [lindex $words 3]]
+        foreach node [lrange $words 1 2] {
+            set node [string tolower $node]
+            if {[info exists total($node)]} {
+                set total($node) [expr {$total($node) + $value}]
+                incr count($node)
+            }
+        }
+    }
+    if {!$found} {
+        fail "$path holds no subcircuit $subckt"
+    }
+    lmap net $nets {
+        set key [string tolower $net]
+        if {!$count($key)} {
+            fail "$path: no capacitor on net $net of $subckt"
+        }
+        set total($key)
+    }
+}
+
+# Copy a hierarchy file without its includes
+# The listed cells come from the sign-off netlist, so a file that only wires
+# them together is pasted into a deck with its .include lines dropped.
+proc lo::hierarchy_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text {}
+    foreach line [split [read $channel] \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            append text $line \n
+        }
+    }
+    close $channel
+    return $text
+}

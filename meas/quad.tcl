@@ -12,6 +12,12 @@ lo::run {
     set inphase [lo::difference [dict get $data gi] [dict get $data gib]]
     set quadrature [lo::difference [dict get $data gq] [dict get $data gqb]]
     set cycles [lo::cycles $time $inphase $quadrature [expr {0.05 * $vdd}]]
+
+    # Drop a last cycle whose Q edge falls after the end of the run
+    # A Q that lags by more than half a period has its falling edge there.
+    if {[llength $cycles] && [dict get [lindex $cycles end] phase] eq ""} {
+        set cycles [lrange $cycles 0 end-1]
+    }
     if {[llength $cycles] < 16} {
         lo::fail "[llength $cycles] LO cycles in the run, 16 needed"
     }
@@ -25,7 +31,11 @@ lo::run {
     }
 
     # Measure phase and gate bias
-    lo::figure err_deg [lo::phase_error [lo::mean_phase $lastCycles]]
+    # The signed skew is printed beside the error so that a mismatch run
+    # gives the spread of the error itself, not of its magnitude.
+    set phase [lo::mean_phase $lastCycles]
+    lo::figure err_deg [lo::phase_error $phase]
+    lo::figure skew_deg [lo::wrap [expr {$phase - 90.0}]]
     set gates {}
     foreach a [dict get $data gi] b [dict get $data gib] \
             c [dict get $data gq] d [dict get $data gqb] {

@@ -22,7 +22,7 @@ lo::run {
     # Read the run
     set vdd [lo::environment SIGNOFF_VDD]
     set data [lo::read_data [lo::data_file wake.dat] time \
-        {pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb vddv vddd vddb itail}]
+        {pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb vddv vddd vddb itail ibias rsti}]
     set time [dict get $data time]
     set runEnd [lindex $time end]
 
@@ -93,6 +93,17 @@ lo::run {
     set vb [dict get $data vb]
     set vbReady [lo::average $time $vb $start $stop]
     lo::figure vb_err_mv [expr {1e3 * ($vbReady - [lo::average $time $vb $tailStart $runEnd])}]
+
+    # Check device stress and the bias pin
+    # The quad gates and the reset net are watched from PD release to the end
+    # of the run, so the divider release and the header turn-on are inside.
+    set gatePeaks [lmap name {gi gib gq gqb} {
+        lindex [lo::extremes $time [dict get $data $name] $pdTime $runEnd] 1
+    }]
+    lo::figure gate_peak_v [tcl::mathfunc::max {*}$gatePeaks]
+    lo::figure rsti_peak_v [lindex [lo::extremes $time [dict get $data rsti] $pdTime $runEnd] 1]
+    set pinLevel [lo::average $time [dict get $data ibias] $tailStart $runEnd]
+    lo::figure ibias_headroom_mv [expr {1e3 * ($vdd - $pinLevel)}]
     if {!$vcoOk} {
         lo::note "VCO not settled or LO not at half its frequency at LO_READY\
                   (final tank amplitude [format %.4g $finalAmplitude] V)"

@@ -9,21 +9,8 @@ set highTarget 2.480e9
 # of its tuning below 0.9 V and little above it.
 set aim 2.500e9
 set ratioTolerance 0.001
-
-# Copy a hierarchy file without its includes
-# The listed cells come from the sign-off netlist, so the files that only wire
-# them together are pasted in with their .include lines dropped.
-proc hierarchy_text {name} {
-    set channel [open [file join $::root circuits $name]]
-    set text {}
-    foreach line [split [read $channel] \n] {
-        if {![regexp -nocase {^\s*\.include} $line]} {
-            append text $line \n
-        }
-    }
-    close $channel
-    return $text
-}
+set bandNodes {bandp0 bandn0 bandp1 bandn1 bandp2 bandn2}
+set bandPeak {}
 
 # Write one tuning deck
 proc write_deck {path code vctrl} {
@@ -37,8 +24,7 @@ proc write_deck {path code vctrl} {
     puts $channel "HOHLO tuning run, band code $code, VCTRL $vctrl V"
     puts $channel ".include $::env(SIGNOFF_HEADER)"
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel [hierarchy_text lo_core.sp]
-    puts $channel [hierarchy_text lo_chain.sp]
+    puts $channel [lo::hierarchy_text [file join $::root circuits lo_chain.sp]]
     puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2] {
 * Supplies and bias current
 vdd vdd 0 @VDD@
@@ -87,11 +73,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) v(xdut.xc.gi) v(xdut.xc.gib) v(xv.gp) v(xv.gn) v(vctrl)
+save v(xv.bandp0) v(xv.bandn0) v(xv.bandp1) v(xv.bandn1) v(xv.bandp2) v(xv.bandn2)
 tran 2p 60n 0 4p
 let tank = v(tp) - v(tn)
 let lo = v(xdut.xc.gi) - v(xdut.xc.gib)
 let gate = max(v(xv.gp), v(xv.gn)) - v(vctrl)
-wrdata tune.dat tank lo gate
+let bandp0 = v(xv.bandp0)
+let bandn0 = v(xv.bandn0)
+let bandp1 = v(xv.bandp1)
+let bandn1 = v(xv.bandn1)
+let bandp2 = v(xv.bandp2)
+let bandn2 = v(xv.bandn2)
+wrdata tune.dat tank lo gate bandp0 bandn0 bandp1 bandn1 bandp2 bandn2
 quit 0
 .endc
 .end}]
@@ -99,7 +92,10 @@ quit 0
 }
 
 # Simulate one code and control voltage
-proc measure {code vctrl} {
+# With divided set, the LO must be half the tank frequency. Without it the
+# LO is not read, so a divider that cannot follow the far end of the map
+# does not stop the code estimate.
+proc measure {code vctrl divided} {
     set name [format "tune_b%d_v%s" $code [string map {. p} $vctrl]]
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     write_deck $deck $code $vctrl
@@ -117,23 +113,34 @@ proc measure {code vctrl} {
         }
     }
     file rename -force [file join [pwd] tune.dat] [file join $folder tune.dat]
-    set data [lo::read_data [file join $folder tune.dat] time {tank lo gate}]
+    set data [lo::read_data [file join $folder tune.dat] time [list tank lo gate {*}$::bandNodes]]
     set time [dict get $data time]
     set stop [lindex $time end]
     set start [expr {$stop - 12e-9}]
+
+    # Read the tank, the varactor and the band bank
     set vco [lo::frequency $time [dict get $data tank] $start $stop 0.0 0.05]
-    set divided [lo::frequency $time [dict get $data lo] $start $stop 0.0 0.1]
     lassign [lo::extremes $time [dict get $data tank] $start $stop] tankMin tankMax
     lassign [lo::extremes $time [dict get $data gate] $start $stop] gateMin gatePeak
-    puts [format "  VCO %.4f GHz, LO %.4f GHz, tank %.3f V peak, varactor gate %.3f V peak" \
-        [expr {$vco / 1e9}] [expr {$divided / 1e9}] [expr {($tankMax - $tankMin) / 2.0}] $gatePeak]
+    lassign [lo::highest $time $data $::bandNodes $start $stop] runPeak bandNode
+    if {$::bandPeak eq "" || $runPeak > $::bandPeak} {
+        set ::bandPeak $runPeak
+    }
+    set report [format "  VCO %.4f GHz, tank %.3f V peak, varactor gate %.3f V peak, %s %.3f V peak" \
+        [expr {$vco / 1e9}] [expr {($tankMax - $tankMin) / 2.0}] $gatePeak $bandNode $runPeak]
+    if {!$divided} {
+        puts $report
+        return [list {} $vco $gatePeak]
+    }
 
     # Refuse a divider that miscounts
-    if {![lo::is_half $vco $divided $::ratioTolerance]} {
+    set lo [lo::frequency $time [dict get $data lo] $start $stop 0.0 0.1]
+    puts [format "%s, LO %.4f GHz" $report [expr {$lo / 1e9}]]
+    if {![lo::is_half $vco $lo $::ratioTolerance]} {
         lo::fail [format "divided LO %.5f GHz is not half the VCO %.5f GHz (band code %d, VCTRL %s V)" \
-            [expr {$divided / 1e9}] [expr {$vco / 1e9}] $code $vctrl]
+            [expr {$lo / 1e9}] [expr {$vco / 1e9}] $code $vctrl]
     }
-    return [list $divided $vco $gatePeak]
+    return [list $lo $vco $gatePeak]
 }
 
 lo::run {
@@ -145,9 +152,9 @@ lo::run {
     lo::environment SIGNOFF_VDD
     cd $::env(SIGNOFF_DIR)
 
-    # Estimate the code from the tank capacitance at both ends of the bank
-    set lowest [lindex [measure 0 0.9] 0]
-    set highest [lindex [measure 7 0.9] 0]
+    # Estimate the code from the tank frequency at both ends of the bank
+    set lowest [expr {[lindex [measure 0 0.9 0] 1] / 2.0}]
+    set highest [expr {[lindex [measure 7 0.9 0] 1] / 2.0}]
     set perCode [expr {(1.0 / $highest**2 - 1.0 / $lowest**2) / 7.0}]
     set estimate [expr {round((1.0 / $aim**2 - 1.0 / $lowest**2) / $perCode)}]
     set code [expr {max(0, min(7, $estimate))}]
@@ -157,8 +164,8 @@ lo::run {
     set tried {}
     while {1} {
         lappend tried $code
-        lassign [measure $code 0.2] low lowVco lowGate
-        lassign [measure $code 1.6] high highVco highGate
+        lassign [measure $code 0.2 1] low lowVco lowGate
+        lassign [measure $code 1.6 1] high highVco highGate
         if {$low <= $lowTarget && $high >= $highTarget} {
             break
         }
@@ -176,4 +183,5 @@ lo::run {
     lo::figure f_vco_low_ghz [expr {$lowVco / 1e9}]
     lo::figure f_vco_high_ghz [expr {$highVco / 1e9}]
     lo::figure varactor_peak_v [expr {max($lowGate, $highGate)}]
+    lo::figure band_peak_v $bandPeak
 }

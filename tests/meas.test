@@ -578,13 +578,15 @@ test half-garbled {a garbled or zero frequency fails} -body {
 # PD falls at 5 ns and LO_READY rises at 25 ns. The driver outputs are at the
 # given share of full swing until 40.05 ns and at full swing after it. The
 # supply current steps from 12 to 10 mA at 40 ns. The gated rails sit at
-# their given levels in mV until 5.5 ns and ramp to 1.8 V after it. DIV_RST
+# their given levels in mV until 5.5 ns and ramp to 1.8 V after it. The
+# quad gates peak at 1.2 V unless a spike lifts one of them at 42 ns. IBIAS
+# sits at 1.8 V until 4 ns and at the pin level after it. DIV_RST
 # falls at 20.05 ns, where the tail current, ramping from 0 at 0 ns to 2 mA at
 # 30 ns, is at 66.83% of its final value. VB is at vb_early V until 40 ns and
 # at 0.5 V after it.
 proc wake_case {name args} {
     set options [dict merge {lo 2.5e9 vco 5e9 lag 84 li 0.8 lib 0.85 lq 0.85 lqb 0.85
-        tank_early 1.0 vddv 20 vddd 30 vddb 10 vb_early 0.5 drop {} corrupt 0} $args]
+        tank_early 1.0 vddv 20 vddd 30 vddb 10 vb_early 0.5 pin 1.0 spike {} drop {} corrupt 0} $args]
     dict with options {}
     set folder [case_folder $name]
     set times [grid 60e-9 6e-12]
@@ -611,7 +613,14 @@ proc wake_case {name args} {
         vddv [lmap t $times {ramp $t [expr {$vddv * 1e-3}] 1.8 5.5e-9 1e-9}] \
         vddd [lmap t $times {ramp $t [expr {$vddd * 1e-3}] 1.8 5.5e-9 1e-9}] \
         vddb [lmap t $times {ramp $t [expr {$vddb * 1e-3}] 1.8 5.5e-9 1e-9}] \
-        itail [sample $times "2e-3 * min(\$t / 30e-9, 1.0)"]]
+        itail [sample $times "2e-3 * min(\$t / 30e-9, 1.0)"] \
+        ibias [sample $times "\$t < 4e-9 ? 1.8 : $pin"] \
+        rsti [lmap t $times {ramp $t 0.0 1.8 5e-9 0.1e-9}]]
+    foreach {gate peak} $spike {
+        dict set columns $gate [lmap t $times v [dict get $columns $gate] {
+            expr {abs($t - 42e-9) < 0.05e-9 ? $peak : $v}
+        }]
+    }
     set columns [dict remove $columns {*}$drop]
     set path [file join $folder wake.dat]
     write_data $path [dict keys $columns] [dict values $columns]
@@ -630,7 +639,7 @@ proc wake_case {name args} {
 set wakeFigures {vco_ok 1 0 vco_amp_v 1.0 0.01 f_vco_ghz 5.0 0.001 f_lo_ghz 2.5 0.001
     ready_ns 20.0 0.001 swing_pct 80.0 0.1 quad_err_deg 6.0 0.02 awake_ns 35.0 0.01
     idd_ma 10.0 0.01 vb_v 0.5 1e-6 rails_pd_mv 30.0 0.01 tail_rst_pct 66.83 0.05
-    vb_err_mv 0.0 1e-3}
+    vb_err_mv 0.0 1e-3 gate_peak_v 1.2 1e-3 rsti_peak_v 1.8 1e-6 ibias_headroom_mv 800.0 0.01}
 
 test wake-li-smallest {wake figures with I the smallest swing} -body {
     check_figures [run_script wake [wake_case wake-li] {SIGNOFF_VDD 1.8}] $wakeFigures
@@ -681,6 +690,21 @@ test wake-vb-high {VB 20 mV above its final value at LO_READY} -body {
         {vb_err_mv 20.0 0.01}
 } -result {code 0}
 
+test wake-gate-first {the highest quad gate, a spike on I} -body {
+    check_figures [run_script wake [wake_case wake-gate-i spike {gi 2.1 gqb 1.5}] {SIGNOFF_VDD 1.8}] \
+        {gate_peak_v 2.1 1e-6}
+} -result {code 0}
+
+test wake-gate-last {the highest quad gate, a spike on Qb} -body {
+    check_figures [run_script wake [wake_case wake-gate-qb spike {gi 1.5 gqb 2.1}] {SIGNOFF_VDD 1.8}] \
+        {gate_peak_v 2.1 1e-6}
+} -result {code 0}
+
+test wake-pin-headroom {IBIAS at 1.3 V leaves 500 mV to VDD} -body {
+    check_figures [run_script wake [wake_case wake-pin pin 1.3] {SIGNOFF_VDD 1.8}] \
+        {ibias_headroom_mv 500.0 0.01}
+} -result {code 0}
+
 test wake-no-tail {a wake run without the tail current fails and prints nothing} -body {
     set result [run_script wake [wake_case wake-notail drop itail] {SIGNOFF_VDD 1.8}]
     list [dict get $result code] [dict size [dict get $result figures]]
@@ -708,17 +732,34 @@ test wake-missing-supply {a run without SIGNOFF_VDD fails} -body {
 
 # Other post scripts
 
-test quad-script {quadrature error over the last 16 cycles and gate bias} -body {
-    set folder [case_folder quad]
-    set times [grid 20e-9 8e-12]
+# Write a quadrature run whose Q lags by the given angle after 10 ns
+proc quad_case {name lag {stop 20e-9}} {
+    set folder [case_folder $name]
+    set times [grid $stop 8e-12]
     set theta {2.0 * $::pi * 2.44e9 * $t}
-    set lagged "($theta - (\$t < 10e-9 ? 60.0 : 87.0) * \$::pi / 180.0)"
+    set lagged "($theta - (\$t < 10e-9 ? 60.0 : $lag) * \$::pi / 180.0)"
     write_data [file join $folder quad.dat] {time gi gib gq gqb vb} [list $times \
         [sample $times "0.52 + 0.7 * sin($theta)"] [sample $times "0.52 - 0.7 * sin($theta)"] \
         [sample $times "0.52 + 0.7 * sin($lagged)"] [sample $times "0.52 - 0.7 * sin($lagged)"] \
         [lmap t $times {expr {0.5}}]]
-    check_figures [run_script quad $folder {SIGNOFF_VDD 1.8}] \
-        {err_deg 3.0 0.02 gate_dc_minus_vb_mv 20.0 0.01}
+    return $folder
+}
+
+test quad-script {quadrature error over the last 16 cycles and gate bias} -body {
+    check_figures [run_script quad [quad_case quad 87.0] {SIGNOFF_VDD 1.8}] \
+        {err_deg 3.0 0.02 skew_deg -3.0 0.02 gate_dc_minus_vb_mv 20.0 0.01}
+} -result {code 0}
+
+# The run ends 0.06 ns after the 48th rising edge of I, before the last Q
+# falling edge of that cycle.
+test quad-script-leading {a Q leading by 90 degrees is a 180 degree error} -body {
+    check_figures [run_script quad [quad_case quad-lead 270.0 19.73e-9] {SIGNOFF_VDD 1.8}] \
+        {err_deg 180.0 0.02}
+} -result {code 0}
+
+test quad-script-late {a Q lagging by 93 degrees has a positive skew} -body {
+    check_figures [run_script quad [quad_case quad-late 93.0] {SIGNOFF_VDD 1.8}] \
+        {err_deg 3.0 0.02 skew_deg 3.0 0.02}
 } -result {code 0}
 
 # Write a conversion run with given I and Q amplitudes
@@ -787,6 +828,139 @@ test loop-script-no-crossing {a loop gain below 1 prints nothing and fails} -bod
     set result [run_script loop $folder {SIGNOFF_VDD 1.8}]
     list [dict get $result code] [dict get $result figures]
 } -result {1 {}}
+
+# Peaks, swings and sweep ranges
+# Three sines of 1 GHz sit at 1.2 V with amplitudes of 0.3, 0.5 and 0.4 V, and
+# a spike to 3 V at 1 ns lies outside the window from 2 to 8 ns.
+
+set peakTimes [grid 10e-9 5e-12]
+proc peak_data {first second third} {
+    set data [dict create]
+    foreach name {a b c} amplitude [list $first $second $third] {
+        dict set data $name [lmap t $::peakTimes {
+            expr {abs($t - 1e-9) < 0.02e-9 ? 3.0 : 1.2 + $amplitude * sin(2.0 * $::pi * 1e9 * $t)}
+        }]
+    }
+    return $data
+}
+
+test highest-middle {highest of three columns, the largest in the middle} -body {
+    lassign [lo::highest $peakTimes [peak_data 0.3 0.5 0.4] {a b c} 2e-9 8e-9] peak name
+    list [near $peak 1.7 2e-4] $name
+} -result {ok b}
+
+test highest-first-last {highest of three columns, the largest first and then last} -body {
+    lassign [lo::highest $peakTimes [peak_data 0.5 0.3 0.4] {a b c} 2e-9 8e-9] first firstName
+    lassign [lo::highest $peakTimes [peak_data 0.3 0.4 0.5] {a b c} 2e-9 8e-9] last lastName
+    list [near $first 1.7 2e-4] $firstName [near $last 1.7 2e-4] $lastName
+} -result {ok a ok c}
+
+test highest-spike {a spike outside the window is not a peak} -body {
+    lassign [lo::highest $peakTimes [peak_data 0.3 0.5 0.4] {a b c} 0 8e-9] peak name
+    list [near $peak 3.0 1e-9] [near [lindex [lo::highest $peakTimes [peak_data 0.3 0.5 0.4] {a} 2e-9 8e-9] 0] 1.5 2e-4]
+} -result {ok ok}
+
+test highest-missing {a missing column or none at all fails} -body {
+    list [failure {lo::highest $peakTimes [peak_data 0.3 0.5 0.4] {a d} 2e-9 8e-9}] \
+        [failure {lo::highest $peakTimes [peak_data 0.3 0.5 0.4] {} 2e-9 8e-9}]
+} -match glob -result {{failed: no column d*} {failed: no columns*}}
+
+test swing-smallest-both {smallest swing, placed first and then last} -body {
+    lassign [lo::smallest_swing $peakTimes [peak_data 0.3 0.5 0.4] {a b c} 2e-9 8e-9] first firstName
+    lassign [lo::smallest_swing $peakTimes [peak_data 0.5 0.4 0.3] {a b c} 2e-9 8e-9] last lastName
+    list [near $first 0.6 4e-4] $firstName [near $last 0.6 4e-4] $lastName
+} -result {ok a ok c}
+
+test swing-smallest-missing {a missing column fails} -body {
+    failure {lo::smallest_swing $peakTimes [peak_data 0.3 0.5 0.4] {a e} 2e-9 8e-9}
+} -match glob -result {failed: no column e*}
+
+set sweepPoints {4.0 4.25 4.5 4.75 5.0 5.25 5.5 5.75 6.0 6.25 6.5}
+
+test range-all {every point passes} -body {
+    lo::pass_range $sweepPoints {1 1 1 1 1 1 1 1 1 1 1}
+} -result {4.0 6.5}
+
+test range-ends {points that fail at both ends} -body {
+    lo::pass_range $sweepPoints {0 0 1 1 1 1 1 1 1 0 0}
+} -result {4.5 6.0}
+
+test range-longer-first {the longer of two runs, placed first} -body {
+    lo::pass_range $sweepPoints {1 1 1 1 1 0 1 1 1 0 0}
+} -result {4.0 5.0}
+
+test range-longer-last {the longer of two runs, placed last} -body {
+    lo::pass_range $sweepPoints {1 1 0 1 1 1 1 1 1 0 1}
+} -result {4.75 6.0}
+
+test range-none {a sweep with no pass fails} -body {
+    failure {lo::pass_range {4.0 4.5 5.0} {0 0 0}}
+} -match glob -result {failed: no point*}
+
+test range-garbled {unequal lists, a falling or garbled frequency or a bad result fails} -body {
+    list [failure {lo::pass_range {4.0 4.5} {1}}] \
+        [failure {lo::pass_range {4.0 5.0 4.5} {1 1 1}}] \
+        [failure {lo::pass_range {4.0 x 5.0} {1 1 1}}] \
+        [failure {lo::pass_range {4.0 4.5} {1 2}}]
+} -match glob -result {{failed: 2 frequencies*} {failed: *do not rise*} {failed: *not a number} {failed: *neither 0 nor 1}}
+
+# Extracted net loads
+
+# Write a small extracted netlist
+# The driver nets sit inside lo_core, and a second subcircuit uses the same
+# names, so only lo_core's capacitors may count.
+proc netlist_case {name body} {
+    set path [file join [case_folder $name] extracted.spice]
+    set channel [open $path w]
+    puts $channel "* lo_core, extracted by Magic"
+    puts $channel ".subckt other A B"
+    puts $channel "C0 xli_x VSS 1e-12"
+    puts $channel ".ends"
+    puts $channel ".subckt lo_core VDDD VSS"
+    puts $channel $body
+    puts $channel ".ends"
+    close $channel
+    return $path
+}
+
+test spice-number {SPICE numbers with and without a scale} -body {
+    all_near [lmap text {2.5f 3e-15 1.2P 4meg 7} {lo::spice_number $text}] \
+        {2.5e-15 3e-15 1.2e-12 4e6 7.0} 1e-20
+} -result ok
+
+test spice-number-garbled {a garbled number fails} -body {
+    list [failure {lo::spice_number 2.5q}] [failure {lo::spice_number x}]
+} -match glob -result {{failed: *not a SPICE number} {failed: *not a SPICE number}}
+
+test net-load-first {capacitors with the net named first and second add up} -body {
+    set path [netlist_case net-load "Cw0 xli_x VSS 2f\nCw1 VDDD XLI_X 3e-15\nCw2 xli_y1 xli_x 4f\nX0 xli_x G sky130_fd_pr__cap_mim_m3_1 l=12 w=12"]
+    all_near [lo::net_capacitance $path lo_core {xli_x xli_y1}] {9e-15 4e-15} 1e-20
+} -result ok
+
+test net-load-order {the totals follow the order of the nets asked for} -body {
+    set path [netlist_case net-order "Cw0 xli_x VSS 2f\nCw1 xli_y1 VSS 5f"]
+    all_near [lo::net_capacitance $path lo_core {xli_y1 xli_x}] {5e-15 2e-15} 1e-20
+} -result ok
+
+test net-load-missing {a net with no capacitor, a missing cell or file fails} -body {
+    set path [netlist_case net-missing "Cw0 xli_x VSS 2f"]
+    list [failure {lo::net_capacitance $path lo_core {xli_x xli_y1}}] \
+        [failure {lo::net_capacitance $path quad {xli_x}}] \
+        [failure {lo::net_capacitance [file join $scratch none.spice] lo_core {xli_x}}]
+} -match glob -result {{failed: *no capacitor on net xli_y1*} {failed: *no subcircuit quad} {failed: cannot read*}}
+
+test net-load-garbled {a garbled capacitor line fails} -body {
+    set path [netlist_case net-garbled "Cw0 xli_x VSS 2q\nCw1 xli_y1"]
+    failure {lo::net_capacitance $path lo_core {xli_x}}
+} -match glob -result {failed: *not a SPICE number}
+
+test hierarchy-text {include lines are dropped and the rest is kept} -body {
+    set path [file join [case_folder hierarchy] top.sp]
+    set channel [open $path w]
+    puts $channel "* top\n.include a.sp\n  .INCLUDE b.sp\nX1 a b cell\n.ends"
+    close $channel
+    list [lo::hierarchy_text $path] [failure {lo::hierarchy_text [file join $scratch none.sp]}]
+} -match glob -result [list "* top\nX1 a b cell\n.ends\n\n" {failed: cannot read*}]
 
 # Count and clean up
 set passed $tcltest::numTests(Passed)

@@ -117,3 +117,66 @@ Second reading of the plan
      - The tune, quad, gain and leak benches instantiate ``lo_chain``, which holds the bias block, the three headers and the kit enable buffers, fed only from VDD, the 100 uA IBIAS source and the enables.
      - The tune, quad, gain and leak benches at every corner.
      - Made. Every tuning, quadrature and gain row is met at every corner.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and waveforms and run at crossings of
+the range. Two of those crossings, ss_cold_lowrc and ff_hot_low, are now
+corners of every row. Figures in this table come from the schematic, in the
+runs that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - L1
+     - At ss_cold_lowrc the smallest driver swing at LO_READY is 15.4% with the LO at 2.67 GHz, the conversion gain -6.004 dB and the driver loop margin 56.6 degrees. At ff_hot_low the swing is 29.9%.
+     - The driver's second stage copies the lvt input stage, the reset is a transmission gate across the output inverter, and the latch pairs are 8/0.15 lvt with 620 ohm loads and twice the clock-switch bias.
+     - Every row at the five corners, and ``make crossings`` at seven more crossings of the range.
+     - Made. SWING_L1
+   * - L2
+     - The 30 samples at ss_cold have an RMS skew of 1.63 degrees against a budget of 1.0, and the worst of 30 at ss_cold_lowrc is 4.87 degrees.
+     - Block-by-block runs showed the driver input stage and the divider setting the spread. The input stage PMOS is four times larger.
+     - The locked 30-sample row at ss_cold and ss_cold_lowrc, and ``make quad-mismatch`` with 300 samples at both.
+     - Made. SIGMA_L2
+   * - L3
+     - Off band-bank nodes biased at VDDV carry the tank swing and reach 2.26 V at ff_hot.
+     - BAND_FIX_L3
+     - The tune bench prints band_peak_v at every corner. The project row band_switch_stress holds it to 1.98 V.
+     - BAND_RUN_L3
+   * - L4
+     - The IBIAS series switch drops 236 mV at ss_cold and starves the bench source.
+     - The switch sits between the diode's drain and gate, so it carries only gate charge.
+     - The wake bench prints ibias_headroom_mv at every corner. The project row ibias_headroom holds it at 400 mV or more.
+     - Made. HEADROOM_L4
+   * - L5
+     - The quad gates reach 2.22 V at divider release at ff_hot.
+     - The reset shorts the latch outputs, so the driver inputs store no offset, and the driver outputs sit at their trip point in reset.
+     - The wake bench prints gate_peak_v from PD release to the end of the run. The project row wake_gate_stress holds it to 1.98 V.
+     - Made. GATE_L5
+   * - L6
+     - RSTI reaches 2.35 V at VCO_EN at ff_hot.
+     - RSTI is driven by a buf_4. The turn-on overshoot is gone, and a clock ripple of about 35 mV over VDD remains while DIV_RST is high.
+     - The wake bench prints rsti_peak_v. No row holds it.
+     - Made. RSTI_L6
+   * - L7
+     - The VCO header drops 43 mV at ss_cold.
+     - The VCO header has three units.
+     - The wake bench at ss_cold.
+     - Made, with the run of the other wake rows.
+   * - L8
+     - The wake bench runs band code 4 at every corner, so the LO lies outside 2.400 to 2.480 GHz.
+     - Not mended here. The wake bench still runs band code 4.
+     - A wake bench that picks the band code per corner.
+     - Not made. It stands in the pending list.
+   * - L9
+     - The d_cosim bridges switch in 10 ps and kick LO_READY below VSS.
+     - Not mended here.
+     - Bridge edges of about 100 ps in the wake bench.
+     - Not made. It stands in the pending list.

@@ -8,3 +8,10 @@
 - In the same run VB fell to near 0 V when the divider was released and was still 270 mV below its final value at LO_READY. In reset the AC-coupled drivers drifted to their own trip points and all four outputs went high, so the release put a common-mode step of about 0.85 V on the eight quad gates, and the 10 uA replica recharged VB at about 4 mV/ns. The second driver stage now forces I and Q high and Ib and Qb low in reset, so each pair's mean stays near VDD/2. In the last whole signoff run VB is within 18 mV of its final value at LO_READY at every corner.
 - A CI run failed on pending rows for the wake and active-current rows, because those rows had been met and signoff fails a pending row under which nothing fails. A row now leaves the pending list once it is met.
 - A bare `signoff run` in a fresh checkout gave no wake or pd figures, because the sequencer views under build/seq did not exist yet. `make test` builds them first, and CI calls it.
+- At ss_cold_lowrc the drivers reached only 15% swing with the LO at 2.67 GHz. In a `signoff sim` quad run driven at 5.34 GHz, the second driver stage (standard-threshold devices behind series reset devices) had its trip point well below the level that the lvt input stage settles at, so its output ran from 0 to 1.03 V. The divider gave 0.3 V of swing at ff_hot_low, where low poly and 85 C left its hold gain near one. The second stage is now an lvt inverter with the input stage's device types and ratio, so the trip points track at every corner, and the reset is a transmission gate across the output inverter. The latch pairs are now 8/0.15 lvt with 620 ohm loads and 60 uA into the VCK replica. In the crossings run (`make crossings`) the smallest wake swing is 97.3% at ff_hot_low with the LO at 2.65 GHz.
+- A first resize for matching widened the latch pairs to 16/0.35 and the clock switches to 20/0.35, and a later one tripled the driver input stage. Both runs still gave a small quadrature error, but the divider had stopped dividing: a 4.88 GHz input gave a 1.7 to 2.0 GHz LO at tt and ff_hot. The quadrature figure alone cannot see this, so every later sizing run also checked that the LO was half the input. The driver input stage is now 16/6 with a 0.3 pF coupling capacitor, the largest load that the divider still drives to 5.9 GHz at every corner.
+- Quadrature spread came mostly from the driver input stage. In 32-sample runs at ss_cold with mismatch switched off one block at a time (a local MC_MM_SWITCH in the block's subcircuit), the first sized design had an RMS skew of 1.0 degree, of which the input stage gave about 0.73 degree, the divider 0.59 and the buffer almost nothing. Its area is now doubled and the divider pairs are short and narrow for speed. The 300-sample figure is in the mismatch record.
+- The IBIAS series switch dropped 236 mV at ss_cold. It now sits between the diode's drain and gate, so it carries only gate charge. In the crossings run the pin has 601 mV of headroom at its worst (ss_hot_low) and 620 mV at ss_cold.
+- The quad gates overshot after divider release. The reset pulled one latch output low, so each driver input stored the reset offset on its coupling capacitor and the LO started with a skewed duty cycle, which pumped the gate couplings. In the crossings run GQ reached 2.17 V at ss_cold_high (ss, 1.98 V, -20 C). The reset device now shorts the two latch outputs, so the driver inputs settle at the running common mode, and the drivers' outputs sit at their trip point in reset. In a `signoff sim` wake run at ss_cold_high the highest gate is now 1.80 V.
+- RSTI rides about 35 mV above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. At 1.98 V it peaks at 2.04 V (wake run at ss_cold_high). The turn-on overshoot to 2.35 V that the first landing showed is gone, and a buf_4 holds the net. The residual ripple was not mended further.
+- The VCO header dropped 43 mV at ss_cold. It now has three units.

@@ -1,13 +1,15 @@
 Design review findings
 ======================
 
-This table tracks the findings of the design review of the plan (R1 to R12)
-and the cases of its second reading (S1 and S2). For each one it gives the
-case that fails, the fix in the circuit, logic or benches, and the run that
-covers it. Unless a row says otherwise, its figures come from the last whole
-``signoff run signoff/hohlo.toml`` on the schematic, the run whose table the
-README gives. No layout has been extracted yet, so no figure here comes from
-an extracted netlist.
+This table tracks the findings of the design review of the plan (R1 to R12),
+the cases of its second reading (S1 and S2) and the review of the first
+landing (L1 to L9). For each one it gives the case that fails, the fix in the
+circuit, logic or benches, and the run that covers it. Unless a row says
+otherwise, its figures come from the last whole
+``signoff run signoff/hohlo.toml``, the run whose table the README gives. In
+that run lo_core is simulated as its extracted layout and the other blocks as
+their schematics. Figures of earlier runs that a row quotes as the failing
+case came from the schematic alone.
 
 Serious findings
 ----------------
@@ -25,22 +27,22 @@ Serious findings
      - The sequencer's flops and clock buffers toggle on CLK32 in power-down and take several uA at ff_hot.
      - CLK32 is gated at its root by PD, and every state flop stays in reset until a two-flop synchronizer releases it (``rtl/hohlo_seq.sv``).
      - The pd bench at ff_hot with CLK32 running and the synthesised sequencer as kit-cell transistors prints seq_ua. The wake bench releases PD 100 ps after a CLK32 rising edge. The logic bench that sweeps eight or more release phases belongs to the seq bench.
-     - pd and wake: made. seq_ua is 0.012 uA of 0.376 uA at ff_hot, and ready_ns at ss_cold is 188.5 ns. The seq bench is not built yet and stands in the pending list.
+     - pd and wake: made. seq_ua is 0.012 uA of 0.377 uA at ff_hot, and ready_ns at ss_cold is 188.6 ns. The seq bench is not built yet and stands in the pending list.
    * - R2
      - The 100 uA bench current flows to VSS in power-down, and an ideal source into an opened pin stops the simulation.
      - A series switch (XSN, XSP in ``bias``) opens IBIAS from the diode in power-down. The benches feed IBIAS from a PMOS mirror with real compliance.
      - The pd bench at ff_hot prints ibias_ua beside idd_ua. The wake bench at ss_cold prints the tail current when DIV_RST falls.
-     - Made. At ff_hot ibias_ua is 0.353 uA and idd_ua 0.023 uA. tail_rst_pct is 100.1% at ss_cold.
+     - Made. At ff_hot ibias_ua is 0.353 uA and idd_ua 0.025 uA. tail_rst_pct is 101.0% at ss_cold. The switch was later moved out of the pin's current path (L4).
    * - R3
      - A divider sized for 4.80 to 4.96 GHz miscounts at the ends of the tuning map and steers the band search.
      - The divider is sized for the whole map. The tune bench stops with an error when the divided LO is not half the VCO within 0.1% (``lo::is_half``, with its own tests).
      - The tune bench at every corner prints the VCO frequency, the code and varactor_peak_v. A divider sweep from 4.5 to 5.4 GHz at ss_cold and ff_hot.
-     - Tune: made. Every transient it ran divided within 0.1%, from 4.44 GHz (code 7 at ss_cold) to 5.89 GHz (code 0 at ff_hot). That spans 4.5 to 5.4 GHz at ss_cold but not below 4.64 GHz at ff_hot. The sweep itself is not built yet and stands in the pending list.
+     - Made. The tune bench now reads codes 0 and 7 from the tank alone and checks the division on every run of the chosen code. ``make divider-sweep`` divides 4.00 to 6.50 GHz at ss_cold_lowrc and 4.25 to 6.50 GHz at ff_hot_low on the schematic (``doc/divider_sweep.md``).
    * - R4
      - The quadrature mismatch budget does not close for 30 samples within 5 degrees.
      - The nominal error at ss_cold is held within 1.5 degrees and the mismatch sigma within 1.0 degree. The nominal error is 0.005 degrees at ss_cold in the quad bench.
      - The locked 30-sample quadrature_mismatch row at ss_cold, and a 300-sample target outside CI that records sigma.
-     - The 30 samples ran and were met, from 0.14 to 3.43 degrees (limit 5). The 300-sample target is not built yet and stands in the pending list, so the sigma has not been computed and the 1.0 degree budget is not shown.
+     - Made. See L2. The 300-sample sigma is 0.81 degree at ss_cold.
 
 Minor findings
 --------------
@@ -58,17 +60,17 @@ Minor findings
      - A varactor gate that follows VDD overstresses its oxide at ff_hot, and its C-V centre moves with VDD.
      - The varactors are AC-coupled through MIM and biased at VVAR (about 1.15 V from the bias block) through res_high_po.
      - The tune bench prints varactor_peak_v at every corner. The project row varactor_stress holds it to 1.98 V.
-     - Made. The worst is 1.099 V at ss_cold.
+     - Made. The worst is 1.121 V at ss_cold.
    * - R6
      - VB and the mirror are not settled by the end of the bias slot, and no wake row sees it.
-     - VB is charged by a tenfold replica until VCO_EN. The driver second stage forces I and Q high and Ib and Qb low in reset, so the divider release puts no common-mode step on the quad gates. Before that fix VB sat 270 mV below its final value at LO_READY at tt.
+     - VB is charged by a tenfold replica until VCO_EN. In reset each driver's output inverter is closed on itself, so all four outputs sit at their running mean and the divider release puts no common-mode step on the quad gates. Before the first fix of this kind VB sat 270 mV below its final value at LO_READY at tt.
      - The wake bench prints vb_err_mv at LO_READY and tail_rst_pct when DIV_RST falls, at every corner. The project rows wake_vb_settled (within 30 mV) and wake_tail_settled (95 to 105%) hold them.
-     - Made. vb_err_mv is 11.6, 18.0 and 12.2 mV at tt, ss_cold and ff_hot. tail_rst_pct is 98.9 to 100.1%.
+     - Made. vb_err_mv is 6.7, 9.9, 4.1, 8.1 and 7.1 mV at the five corners. tail_rst_pct is 98.1 to 101.1%.
    * - R7
      - AC-coupled quad gates and band-bank nodes swing below VSS, so an NMOS pull-down on them conducts backwards.
      - No NMOS pull-down sits on an AC-coupled node. PD pulls VB, and the off bank nodes are biased to the gated VDD through res_high_po.
      - The quad bench prints gate_dc_minus_vb_mv at every corner. The gain bench does not print it.
-     - Made. 5.8, 11.9 and 4.9 mV at tt, ss_cold and ff_hot.
+     - Made. 5.6, 8.1, 3.9, 3.5 and 3.6 mV at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_low.
    * - R8
      - The model bench's own VCO transient has no start-up kick.
      - The model bench will use the seeded trrandom kick of the tune and wake benches.
@@ -88,12 +90,12 @@ Minor findings
      - The MIM spread is larger than the plan's 11%, so the chosen code can land on the end of the bank.
      - The bank is sized from the kit model at the extremes, with a spare code at each end at tt.
      - The tune bench reports the chosen code at ss_cold and ff_hot.
-     - Made. The codes are 4, 2 and 6 at tt, ss_cold and ff_hot.
+     - Made. The codes are 3, 1, 5, 5 and 5 at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_low in the last whole run.
    * - R12
      - An exhaustive band search of sixteen transients can pass the 30-minute limit of a run.
      - The search estimates the code from codes 0 and 7 at 0.9 V, verifies it at both ends of the control range and tries one neighbour on a miss, so it runs at most six transients.
      - The per-run times at ss_cold in the CI log.
-     - In part. The CI log gives only the whole spec check's time. In the last whole run on this machine the tune bench at ss_cold ran six transients in about seven minutes, as read from its log files.
+     - In part. The CI log gives only the whole spec check's time. In the last whole run on this machine the tune bench at ss_cold ran four transients in about six minutes, as read from its file times.
 
 Second reading of the plan
 --------------------------
@@ -139,32 +141,32 @@ runs that each row names.
      - At ss_cold_lowrc the smallest driver swing at LO_READY is 15.4% with the LO at 2.67 GHz, the conversion gain -6.004 dB and the driver loop margin 56.6 degrees. At ff_hot_low the swing is 29.9%.
      - The driver's second stage copies the lvt input stage, the reset is a transmission gate across the output inverter, and the latch pairs are 8/0.15 lvt with 620 ohm loads and twice the clock-switch bias.
      - Every row at the five corners, and ``make crossings`` at seven more crossings of the range.
-     - Made. SWING_L1
+     - Made. In the last whole run, with lo_core extracted, the smallest wake swing is 92.4% at ss_cold_lowrc, the lowest conversion gain -3.95 dB at ff_hot_low and the smallest loop margin 80.0 degrees at ss_cold_lowrc. The crossings record is in ``doc/crossings.md``.
    * - L2
      - The 30 samples at ss_cold have an RMS skew of 1.63 degrees against a budget of 1.0, and the worst of 30 at ss_cold_lowrc is 4.87 degrees.
      - Block-by-block runs showed the driver input stage and the divider setting the spread. The input stage PMOS is four times larger.
      - The locked 30-sample row at ss_cold and ss_cold_lowrc, and ``make quad-mismatch`` with 300 samples at both.
-     - Made. SIGMA_L2
+     - Made. The 300-sample runs on the schematic give a sigma of 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc, worst samples 2.03 and 2.12 degrees. The worst of the 30 locked samples with lo_core extracted is 2.30 degrees.
    * - L3
      - Off band-bank nodes biased at VDDV carry the tank swing and reach 2.26 V at ff_hot.
-     - BAND_FIX_L3
+     - Each off band node sits at 0.6 VDDV on its own poly divider (200 kohm to VDDV, 300 kohm to VSS). VVAR was not used, because an on switch would pull it down with the band code.
      - The tune bench prints band_peak_v at every corner. The project row band_switch_stress holds it to 1.98 V.
-     - BAND_RUN_L3
+     - Made. The highest band-node peak is 1.598 V at ff_hot in the last whole run.
    * - L4
      - The IBIAS series switch drops 236 mV at ss_cold and starves the bench source.
      - The switch sits between the diode's drain and gate, so it carries only gate charge.
      - The wake bench prints ibias_headroom_mv at every corner. The project row ibias_headroom holds it at 400 mV or more.
-     - Made. HEADROOM_L4
+     - Made. The least headroom is 619.8 mV at ss_cold and ss_cold_lowrc in the last whole run.
    * - L5
      - The quad gates reach 2.22 V at divider release at ff_hot.
      - The reset shorts the latch outputs, so the driver inputs store no offset, and the driver outputs sit at their trip point in reset.
      - The wake bench prints gate_peak_v from PD release to the end of the run. The project row wake_gate_stress holds it to 1.98 V.
-     - Made. GATE_L5
+     - Made. The highest quad gate is 1.555 V at ss_cold in the last whole run. In the crossings record it reached 2.17 V at ss_cold_high (1.98 V) before the latch reset was changed.
    * - L6
      - RSTI reaches 2.35 V at VCO_EN at ff_hot.
      - RSTI is driven by a buf_4. The turn-on overshoot is gone, and a clock ripple of about 35 mV over VDD remains while DIV_RST is high.
      - The wake bench prints rsti_peak_v. No row holds it.
-     - Made. RSTI_L6
+     - Made. RSTI peaks at 2.04 V in a wake run at ss_cold_high (1.98 V), a ripple while DIV_RST is high.
    * - L7
      - The VCO header drops 43 mV at ss_cold.
      - The VCO header has three units.
@@ -177,6 +179,6 @@ runs that each row names.
      - Not made. It stands in the pending list.
    * - L9
      - The d_cosim bridges switch in 10 ps and kick LO_READY below VSS.
-     - Not mended here.
-     - Bridge edges of about 100 ps in the wake bench.
-     - Not made. It stands in the pending list.
+     - The d_cosim output bridges have 100 ps edges, as a kit flop's output has.
+     - The wake bench at every corner.
+     - In part. The bridges run with 100 ps edges in the last whole run, but no figure prints the LO_READY undershoot.

@@ -14,12 +14,16 @@ rclk clk_source clk32 100
 vpd pd_source 0 pwl(0 {vdd} 125.1497n {vdd} 125.2497n 0)
 rpd pd_source pd 100
 
-* Static tuning inputs, band code 4
+* Static tuning inputs
+* The wake script sets the band code from its tuning runs at this corner.
+.param band_code=4
 vctrl vctrl_source 0 0.9
 rctrl vctrl_source vctrl 1k
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2_source 0 {vdd}
+vband0 band0_source 0 {vdd * (band_code - 2 * floor(band_code / 2))}
+rband0 band0_source band0 1k
+vband1 band1_source 0 {vdd * (floor(band_code / 2) - 2 * floor(band_code / 4))}
+rband1 band1_source band1 1k
+vband2 band2_source 0 {vdd * floor(band_code / 4)}
 rband2 band2_source band2 1k
 
 * RF port silent, IF loads

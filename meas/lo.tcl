@@ -70,6 +70,16 @@ proc lo::environment {name} {
     return [expr {double($value)}]
 }
 
+# Enter the run folder of a command bench
+proc lo::command_start {{names {}}} {
+    foreach name [list SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR {*}$names] {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "environment variable $name is not set"
+        }
+    }
+    cd $::env(SIGNOFF_DIR)
+}
+
 # Locate a file in the run folder
 proc lo::data_file {name} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {

@@ -119,13 +119,8 @@ proc sweep_point {frequency} {
 }
 
 lo::run {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists ::env($name)]} {
-            lo::fail "environment variable $name is not set"
-        }
-    }
+    lo::command_start {SIGNOFF_CORNER}
     lo::environment SIGNOFF_VDD
-    cd $::env(SIGNOFF_DIR)
     set corner $::env(SIGNOFF_CORNER)
 
     # Sweep the input frequency

@@ -8,12 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set stageNets {xli_x xli_y1}
 
 lo::run {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            lo::fail "environment variable $name is not set"
-        }
-    }
-    cd $::env(SIGNOFF_DIR)
+    lo::command_start
 
     # Read the stage's wiring load
     lassign [lo::net_capacitance $::env(SIGNOFF_NETLIST) lo_core $stageNets] xWire yWire

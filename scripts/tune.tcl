@@ -1,175 +1,31 @@
 # Band search and tuning range
 
-source [file join [file dirname [info script]] .. meas lo.tcl]
+source [file join [file dirname [info script]] tank.tcl]
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 set lowTarget 2.400e9
 set highTarget 2.480e9
 # Aim the code above the band centre at 0.9 V, because the varactor does most
 # of its tuning below 0.9 V and little above it.
 set aim 2.500e9
-set ratioTolerance 0.001
-set bandNodes {bandp0 bandn0 bandp1 bandn1 bandp2 bandn2}
-set bandPeak {}
-
-# Write one tuning deck
-proc write_deck {path code vctrl} {
-    set vdd $::env(SIGNOFF_VDD)
-    set bits {}
-    foreach bit {0 1 2} {
-        lappend bits [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
-    }
-    lassign $bits band0 band1 band2
-    set channel [open $path w]
-    puts $channel "HOHLO tuning run, band code $code, VCTRL $vctrl V"
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel [lo::hierarchy_text [file join $::root circuits lo_chain.sp]]
-    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2] {
-* Supplies and bias current
-vdd vdd 0 @VDD@
-vbench bench 0 @VDD@
-iref ref 0 100u
-xref1 ref ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xref2 ibias ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* Enables with real edges
-vbias_en bias_en_source 0 pwl(0 0 0.5n 0 0.6n @VDD@)
-rbias_en bias_en_source bias_en 100
-vvco_en vco_en_source 0 pwl(0 0 15n 0 15.1n @VDD@)
-rvco_en vco_en_source vco_en 100
-vdiv_rst div_rst_source 0 pwl(0 0 15n 0 15.1n @VDD@ 30n @VDD@ 30.1n 0)
-rdiv_rst div_rst_source div_rst 100
-
-* Static tuning inputs through their source resistance
-vctrl vctrl_source 0 @VCTRL@
-rctrl vctrl_source vctrl 1k
-vb0 b0_source 0 @B0@
-rb0 b0_source b0 1k
-vb1 b1_source 0 @B1@
-rb1 b1_source b1 1k
-vb2 b2_source 0 @B2@
-rb2 b2_source b2 1k
-
-* Kick the tank with its thermal noise
-* The 1.3 uA sigma over steps of about 10 ps is an estimate from a .noise run of
-* the tank. The step is kept off round times because a random step that lands
-* on a source's breakpoint stops the transient with a too-small timestep.
-ikick tp tn dc 0 trrandom(2 9.973p 0 1.3u 0)
-
-* Tank, chain and RF terminations
-xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 vco
-xl tp tn vddv coil
-xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar rfp rfn ip in qp qn lo_chain
-rrfp rfp 0 50
-rrfn rfn 0 50
-rip ip 0 1k
-rin in 0 1k
-rqp qp 0 1k
-rqn qn 0 1k
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(tp) v(tn) v(xdut.xc.gi) v(xdut.xc.gib) v(xv.gp) v(xv.gn) v(vctrl)
-save v(xv.bandp0) v(xv.bandn0) v(xv.bandp1) v(xv.bandn1) v(xv.bandp2) v(xv.bandn2)
-tran 2p 60n 0 4p
-let tank = v(tp) - v(tn)
-let lo = v(xdut.xc.gi) - v(xdut.xc.gib)
-let gate = max(v(xv.gp), v(xv.gn)) - v(vctrl)
-let bandp0 = v(xv.bandp0)
-let bandn0 = v(xv.bandn0)
-let bandp1 = v(xv.bandp1)
-let bandn1 = v(xv.bandn1)
-let bandp2 = v(xv.bandp2)
-let bandn2 = v(xv.bandn2)
-wrdata tune.dat tank lo gate bandp0 bandn0 bandp1 bandn1 bandp2 bandn2
-quit 0
-.endc
-.end}]
-    close $channel
-}
-
-# Simulate one code and control voltage
-# With divided set, the LO must be half the tank frequency. Without it the
-# LO is not read, so a divider that cannot follow the far end of the map
-# does not stop the code estimate.
-proc measure {code vctrl divided} {
-    set name [format "tune_b%d_v%s" $code [string map {. p} $vctrl]]
-    set deck [file join $::env(SIGNOFF_DIR) $name.sp]
-    write_deck $deck $code $vctrl
-    puts "running band code $code at VCTRL $vctrl V"
-    set folder [file join $::env(SIGNOFF_DIR) $name]
-    file mkdir $folder
-    if {[catch {exec ngspice -b $deck >& [file join $folder ngspice.log] } message]} {
-        lo::fail "ngspice failed for band code $code at VCTRL $vctrl V: $message"
-    }
-    if {[catch {open [file join $folder ngspice.log]} log] == 0} {
-        set text [read $log]
-        close $log
-        if {[string match -nocase "*simulation(s) aborted*" $text]} {
-            lo::fail "ngspice aborted the transient for band code $code at VCTRL $vctrl V"
-        }
-    }
-    file rename -force [file join [pwd] tune.dat] [file join $folder tune.dat]
-    set data [lo::read_data [file join $folder tune.dat] time [list tank lo gate {*}$::bandNodes]]
-    set time [dict get $data time]
-    set stop [lindex $time end]
-    set start [expr {$stop - 12e-9}]
-
-    # Read the tank, the varactor and the band bank
-    set vco [lo::frequency $time [dict get $data tank] $start $stop 0.0 0.05]
-    lassign [lo::extremes $time [dict get $data tank] $start $stop] tankMin tankMax
-    lassign [lo::extremes $time [dict get $data gate] $start $stop] gateMin gatePeak
-    lassign [lo::highest $time $data $::bandNodes $start $stop] runPeak bandNode
-    if {$::bandPeak eq "" || $runPeak > $::bandPeak} {
-        set ::bandPeak $runPeak
-    }
-    set report [format "  VCO %.4f GHz, tank %.3f V peak, varactor gate %.3f V peak, %s %.3f V peak" \
-        [expr {$vco / 1e9}] [expr {($tankMax - $tankMin) / 2.0}] $gatePeak $bandNode $runPeak]
-    if {!$divided} {
-        puts $report
-        return [list {} $vco $gatePeak]
-    }
-
-    # Refuse a divider that miscounts
-    set lo [lo::frequency $time [dict get $data lo] $start $stop 0.0 0.1]
-    puts [format "%s, LO %.4f GHz" $report [expr {$lo / 1e9}]]
-    if {![lo::is_half $vco $lo $::ratioTolerance]} {
-        lo::fail [format "divided LO %.5f GHz is not half the VCO %.5f GHz (band code %d, VCTRL %s V)" \
-            [expr {$lo / 1e9}] [expr {$vco / 1e9}] $code $vctrl]
-    }
-    return [list $lo $vco $gatePeak]
-}
 
 lo::run {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            lo::fail "environment variable $name is not set"
-        }
-    }
+    lo::command_start
     lo::environment SIGNOFF_VDD
-    cd $::env(SIGNOFF_DIR)
 
     # Estimate the code from the tank frequency at both ends of the bank
-    set lowest [expr {[lindex [measure 0 0.9 0] 1] / 2.0}]
-    set highest [expr {[lindex [measure 7 0.9 0] 1] / 2.0}]
-    set perCode [expr {(1.0 / $highest**2 - 1.0 / $lowest**2) / 7.0}]
-    set estimate [expr {round((1.0 / $aim**2 - 1.0 / $lowest**2) / $perCode)}]
-    set code [expr {max(0, min(7, $estimate))}]
+    set code [tank::estimate_code 0.9 $aim]
     puts "estimated band code $code"
 
     # Verify the code at both ends of the control range, then one neighbour
     set tried {}
     while {1} {
         lappend tried $code
-        lassign [measure $code 0.2 1] low lowVco lowGate
-        lassign [measure $code 1.6 1] high highVco highGate
-        if {$low <= $lowTarget && $high >= $highTarget} {
+        set low [tank::measure $code 0.2 1]
+        set high [tank::measure $code 1.6 1]
+        if {[dict get $low lo] <= $lowTarget && [dict get $high lo] >= $highTarget} {
             break
         }
-        set next [expr {$low > $lowTarget ? $code + 1 : $code - 1}]
+        set next [expr {[dict get $low lo] > $lowTarget ? $code + 1 : $code - 1}]
         if {[llength $tried] > 1 || $next < 0 || $next > 7} {
             puts "no code covers the band; reporting code $code"
             break
@@ -178,10 +34,10 @@ lo::run {
     }
 
     lo::figure code $code
-    lo::figure f_low_ghz [expr {$low / 1e9}]
-    lo::figure f_high_ghz [expr {$high / 1e9}]
-    lo::figure f_vco_low_ghz [expr {$lowVco / 1e9}]
-    lo::figure f_vco_high_ghz [expr {$highVco / 1e9}]
-    lo::figure varactor_peak_v [expr {max($lowGate, $highGate)}]
-    lo::figure band_peak_v $bandPeak
+    lo::figure f_low_ghz [expr {[dict get $low lo] / 1e9}]
+    lo::figure f_high_ghz [expr {[dict get $high lo] / 1e9}]
+    lo::figure f_vco_low_ghz [expr {[dict get $low vco] / 1e9}]
+    lo::figure f_vco_high_ghz [expr {[dict get $high vco] / 1e9}]
+    lo::figure varactor_peak_v [expr {max([dict get $low gate_peak], [dict get $high gate_peak])}]
+    lo::figure band_peak_v $tank::bandPeak
 }

@@ -57,6 +57,7 @@ divider-sweep: sequencer
 # Run the tests and the whole sign-off
 test: sequencer layout
 	tclsh tests/meas.test
+	tclsh tests/seq.test
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Draw lo_core in batch Magic, written to build/layout

@@ -26,6 +26,7 @@ module hohlo_seq #(
   logic run_n;
   logic [WIDTH-1:0] cycles;
   logic [WIDTH-1:0] cycles_next;
+  logic ready;
 
   // Gate CLK32 at the root
   // In power-down CLK32 reaches only the NOR input, so the gate burns no clock
@@ -76,12 +77,18 @@ module hohlo_seq #(
       cycles   <= '0;
       VCO_EN   <= 1'b0;
       DIV_RST  <= 1'b0;
-      LO_READY <= 1'b0;
+      ready    <= 1'b0;
     end else begin
       cycles   <= cycles_next;
       VCO_EN   <= cycles_next >= WIDTH'(VCO_DELAY);
       DIV_RST  <= cycles_next >= WIDTH'(VCO_DELAY) && cycles_next < WIDTH'(VCO_DELAY + RESET_HOLD);
-      LO_READY <= cycles_next == WIDTH'(LAST);
+      ready    <= cycles_next == WIDTH'(LAST);
     end
+
+  // Raise LO_READY only with VCO_EN
+  // Flops that power up with PD low can hold ready without VCO_EN until the
+  // first gated edge, or for as long as CLK32 is absent, so the gate keeps
+  // LO_READY low in that state.
+  assign LO_READY = ready & VCO_EN;
 
 endmodule

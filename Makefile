@@ -58,6 +58,7 @@ divider-sweep: sequencer
 test: sequencer layout
 	tclsh tests/meas.test
 	tclsh tests/seq.test
+	python3 -m unittest discover -s tests -p 'test_*.py'
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Draw lo_core in batch Magic, written to build/layout

@@ -38,6 +38,11 @@ xqn qn bench_if_load
 
 xdut vdd 0 pd clk32 ibias vctrl band0 band1 band2 rfp rfn ip in qp qn lo_ready hohlo
 
+* Load LO_READY with the receiver's input and its route
+* A bare buf_2 output kicks 0.3 V below VSS as its input stage switches.
+xready_load lo_ready 0 0 vdd vdd ready_receiver sky130_fd_sc_hd__inv_2
+cready lo_ready 0 20f
+
 * Kick the tank with its thermal noise
 * The 1.3 uA sigma over steps of about 10 ps is an estimate from a .noise run of
 * the tank. The step is kept off round times because a random step that lands

@@ -94,14 +94,15 @@ lo::run {
     set vbReady [lo::average $time $vb $start $stop]
     lo::figure vb_err_mv [expr {1e3 * ($vbReady - [lo::average $time $vb $tailStart $runEnd])}]
 
-    # Check device stress and the bias pin
-    # The quad gates and the reset net are watched from PD release to the end
+    # Check device stress, the LO_READY undershoot and the bias pin
+    # The quad gates, the reset net and LO_READY are watched from PD release to the end
     # of the run, so the divider release and the header turn-on are inside.
     set gatePeaks [lmap name {gi gib gq gqb} {
         lindex [lo::extremes $time [dict get $data $name] $pdTime $runEnd] 1
     }]
     lo::figure gate_peak_v [tcl::mathfunc::max {*}$gatePeaks]
     lo::figure rsti_peak_v [lindex [lo::extremes $time [dict get $data rsti] $pdTime $runEnd] 1]
+    lo::figure ready_low_mv [expr {1e3 * [lindex [lo::extremes $time [dict get $data ready] $pdTime $runEnd] 0]}]
     set pinLevel [lo::average $time [dict get $data ibias] $tailStart $runEnd]
     lo::figure ibias_headroom_mv [expr {1e3 * ($vdd - $pinLevel)}]
     if {!$vcoOk} {

@@ -579,14 +579,15 @@ test half-garbled {a garbled or zero frequency fails} -body {
 # given share of full swing until 40.05 ns and at full swing after it. The
 # supply current steps from 12 to 10 mA at 40 ns. The gated rails sit at
 # their given levels in mV until 5.5 ns and ramp to 1.8 V after it. The
-# quad gates peak at 1.2 V unless a spike lifts one of them at 42 ns. IBIAS
+# quad gates peak at 1.2 V unless a spike lifts one of them at 42 ns. LO_READY
+# can dip at 3 ns (before PD falls) or at 15 ns, and a spike can dip it at 42 ns. IBIAS
 # sits at 1.8 V until 4 ns and at the pin level after it. DIV_RST
 # falls at 20.05 ns, where the tail current, ramping from 0 at 0 ns to 2 mA at
 # 30 ns, is at 66.83% of its final value. VB is at vb_early V until 40 ns and
 # at 0.5 V after it.
 proc wake_case {name args} {
     set options [dict merge {lo 2.5e9 vco 5e9 lag 84 li 0.8 lib 0.85 lq 0.85 lqb 0.85
-        tank_early 1.0 vddv 20 vddd 30 vddb 10 vb_early 0.5 pin 1.0 spike {} drop {} corrupt 0} $args]
+        tank_early 1.0 vddv 20 vddd 30 vddb 10 vb_early 0.5 pin 1.0 spike {} early_dip {} before_dip {} drop {} corrupt 0} $args]
     dict with options {}
     set folder [case_folder $name]
     set times [grid 60e-9 6e-12]
@@ -621,6 +622,13 @@ proc wake_case {name args} {
             expr {abs($t - 42e-9) < 0.05e-9 ? $peak : $v}
         }]
     }
+    foreach {dip at} [list $early_dip 15e-9 $before_dip 3e-9] {
+        if {$dip ne ""} {
+            dict set columns ready [lmap t $times v [dict get $columns ready] {
+                expr {abs($t - $at) < 0.05e-9 ? $dip : $v}
+            }]
+        }
+    }
     set columns [dict remove $columns {*}$drop]
     set path [file join $folder wake.dat]
     write_data $path [dict keys $columns] [dict values $columns]
@@ -639,7 +647,8 @@ proc wake_case {name args} {
 set wakeFigures {vco_ok 1 0 vco_amp_v 1.0 0.01 f_vco_ghz 5.0 0.001 f_lo_ghz 2.5 0.001
     ready_ns 20.0 0.001 swing_pct 80.0 0.1 quad_err_deg 6.0 0.02 awake_ns 35.0 0.01
     idd_ma 10.0 0.01 vb_v 0.5 1e-6 rails_pd_mv 30.0 0.01 tail_rst_pct 66.83 0.05
-    vb_err_mv 0.0 1e-3 gate_peak_v 1.2 1e-3 rsti_peak_v 1.8 1e-6 ibias_headroom_mv 800.0 0.01}
+    vb_err_mv 0.0 1e-3 gate_peak_v 1.2 1e-3 rsti_peak_v 1.8 1e-6 ibias_headroom_mv 800.0 0.01
+    ready_low_mv 0.0 1e-6}
 
 test wake-li-smallest {wake figures with I the smallest swing} -body {
     check_figures [run_script wake [wake_case wake-li] {SIGNOFF_VDD 1.8}] $wakeFigures
@@ -688,6 +697,26 @@ test wake-vb-low {VB 20 mV below its final value at LO_READY} -body {
 test wake-vb-high {VB 20 mV above its final value at LO_READY} -body {
     check_figures [run_script wake [wake_case wake-vb-high vb_early 0.52] {SIGNOFF_VDD 1.8}] \
         {vb_err_mv 20.0 0.01}
+} -result {code 0}
+
+test wake-ready-dip {an LO_READY dip below VSS after PD release} -body {
+    check_figures [run_script wake [wake_case wake-ready-dip spike {ready -0.2}] {SIGNOFF_VDD 1.8}] \
+        {ready_low_mv -200.0 1e-6 ready_ns 20.0 0.001}
+} -result {code 0}
+
+test wake-ready-dip-deepest {the deeper of two LO_READY dips, the later one deeper} -body {
+    check_figures [run_script wake [wake_case wake-ready-two spike {ready -0.3} early_dip -0.1] {SIGNOFF_VDD 1.8}] \
+        {ready_low_mv -300.0 1e-6}
+} -result {code 0}
+
+test wake-ready-dip-early {the deeper of two LO_READY dips, the earlier one deeper} -body {
+    check_figures [run_script wake [wake_case wake-ready-early spike {ready -0.1} early_dip -0.3] {SIGNOFF_VDD 1.8}] \
+        {ready_low_mv -300.0 1e-6}
+} -result {code 0}
+
+test wake-ready-dip-before-release {an LO_READY dip before PD falls is not counted} -body {
+    check_figures [run_script wake [wake_case wake-ready-before before_dip -0.5] {SIGNOFF_VDD 1.8}] \
+        {ready_low_mv 0.0 1e-6}
 } -result {code 0}
 
 test wake-gate-first {the highest quad gate, a spike on I} -body {

@@ -1,0 +1,587 @@
+# Model against transistors
+
+source [file join [file dirname [info script]] tank.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable program [file join $root model hohlo_model.py]
+    variable manifest {}
+
+    # Tank analysis frequency and drive amplitudes, differential peak
+    variable tankFrequency 4.88e9
+    variable amplitudes {0.2 0.4 0.6 0.8 1.0 1.2}
+
+    # Control voltages of the tuning map
+    variable controls {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
+
+    # LO of the quad blocks, with the driver edge of an ideal square
+    variable loFrequency 2.44e9
+    variable driverEdge 40e-12
+
+    # Comparison point
+    variable compareControl 0.9
+    variable target 2.44e9
+    variable startAmplitude 0.2
+}
+
+# Read one subcircuit of the sign-off netlist as element lines
+# Continuation lines are joined, and comments and blank lines are dropped.
+proc model::subckt_lines {path name} {
+    if {![file isfile $path] || ![file readable $path]} {
+        lo::fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set joined {}
+    foreach line [split $text \n] {
+        regsub {\s\$.*$} $line {} line
+        if {[regexp {^\+(.*)$} $line -> rest]} {
+            if {![llength $joined]} {
+                lo::fail "$path: continuation line before any element"
+            }
+            lset joined end "[lindex $joined end] $rest"
+        } else {
+            lappend joined $line
+        }
+    }
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $name]}]
+            if {$inside} {
+                incr found
+                set ports [lrange $words 2 end]
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $first eq "" || [string index $first 0] in {* $ .}} {
+            continue
+        }
+        lappend lines [join $words " "]
+    }
+    if {$found != 1} {
+        lo::fail "$path holds $found subcircuits named $name, 1 expected"
+    }
+    if {![llength $lines]} {
+        lo::fail "$path: subcircuit $name is empty"
+    }
+    list [lmap port $ports {string tolower $port}] $lines
+}
+
+# Test whether an element line names one of the nets
+proc model::touches {line nets} {
+    foreach word [lrange [split $line] 1 end] {
+        if {[string first = $word] >= 0} {
+            continue
+        }
+        if {[string tolower $word] in $nets} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Nets of an element line, parameters and model names left out
+proc model::line_nets {line} {
+    set nets {}
+    foreach word [lrange [split $line] 1 end] {
+        if {[string first = $word] >= 0 || [string match -nocase sky130_* $word]} {
+            continue
+        }
+        if {[string is double -strict $word] || [regexp -nocase {^[0-9.]+[a-z]*$} $word]} {
+            continue
+        }
+        lappend nets [string tolower $word]
+    }
+    return $nets
+}
+
+# Pick the lines that touch any of the nets, or none of them
+proc model::select {lines nets {keep 1}} {
+    set nets [lmap net $nets {string tolower $net}]
+    set picked {}
+    foreach line $lines {
+        if {[touches $line $nets] == $keep} {
+            lappend picked $line
+        }
+    }
+    return $picked
+}
+
+# Write a subcircuit from picked lines
+proc model::group {name ports lines} {
+    if {![llength $lines]} {
+        lo::fail "no netlist lines for block $name"
+    }
+    return ".subckt $name [join $ports { }]\n[join $lines \n]\n.ends $name\n"
+}
+
+# Add a data file to the manifest
+proc model::record {args} {
+    variable manifest
+    lappend manifest [join $args " "]
+}
+
+# Run one block deck in the block folder
+proc model::simulate {name text} {
+    set folder [file join $::env(SIGNOFF_DIR) model_blocks]
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set log [file join $folder $name.log]
+    puts "model: simulating block $name"
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec ngspice -b $deck >& $log} message]} {
+            lo::fail "ngspice failed on block $name: $message"
+        }
+    } finally {
+        cd $here
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|aborted|too small|singular matrix} $line]} {
+            lo::fail "ngspice reported '[string trim $line]' on block $name (see $log)"
+        }
+    }
+}
+
+# Deck start with the corner's models and cells
+proc model::deck_head {title} {
+    return "HOHLO model block, $title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+}
+
+# Control section start
+proc model::control_head {} {
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+}
+
+# Simulate the tank's fixed part at each drive amplitude
+# The pair, fixed capacitors and wiring are the vco lines that touch neither
+# the varactor gates nor the band nodes. They run with the whole LO chain, so
+# the buffer sees its own divider load and the bias is the corner's own.
+proc model::fixed_blocks {vcoPorts vcoLines} {
+    variable root
+    variable tankFrequency
+    variable amplitudes
+    set vdd $::env(SIGNOFF_VDD)
+    set fixed [select $vcoLines {gp gn bandp0 bandn0 bandp1 bandn1 bandp2 bandn2} 0]
+    set chain [lo::hierarchy_text [file join $root circuits lo_chain.sp]]
+    set first 1
+    foreach amplitude $amplitudes {
+        set half [expr {$amplitude / 2.0}]
+        set name [format "fixed_%.1f" $amplitude]
+        set text [deck_head "tank without varactors and band bank, $amplitude V"]
+        append text $chain \n [group model_fixed $vcoPorts $fixed] \n
+        append text [string map [list @VDD@ $vdd @HALF@ $half @F@ $tankFrequency] {
+* Supplies and bias current
+vdd vdd 0 @VDD@
+vbench bench 0 @VDD@
+iref ref 0 100u
+xref1 ref ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xref2 ibias ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Enables, divider released after 2 ns
+vbias_en bias_en 0 @VDD@
+vvco_en vco_en 0 @VDD@
+vdiv_rst div_rst 0 pwl(0 @VDD@ 2n @VDD@ 2.1n 0)
+vctrl vctrl 0 0.9
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+
+* Drive the tank nodes around the VCO rail in place of the coil
+vtp tp vddv dc 0 sin(0 @HALF@ @F@)
+vtn tn vddv dc 0 sin(0 -@HALF@ @F@)
+
+xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 model_fixed
+xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar rfp rfn ip in qp qn lo_chain
+rrfp rfp 0 50
+rrfn rfn 0 50
+rip ip 0 1k
+rin in 0 1k
+rqp qp 0 1k
+rqn qn 0 1k
+}]
+        append text [control_head]
+        if {$first} {
+            append text "op\nlet vvar = v(vvar)\nlet vddv = v(vddv)\nlet vb = v(xdut.vb)\nlet nbias = v(nbias)\n"
+            append text "let tail = -(i(vtp) + i(vtn))\nwrdata operating.dat vvar vddv vb nbias tail\n"
+            record operating operating.dat
+        }
+        append text "save i(vtp) i(vtn) v(tp) v(tn)\ntran 2p 12n 0 2p\n"
+        append text "let current = -(i(vtp) - i(vtn)) / 2\nlet voltage = v(tp) - v(tn)\n"
+        append text "wrdata $name.dat current voltage\nquit 0\n.endc\n.end\n"
+        simulate $name $text
+        record fixed $amplitude $name.dat
+        set first 0
+    }
+}
+
+# Read the operating point of the chain
+# The op plot is written as one row under its vector names.
+proc model::operating_point {} {
+    set names {vvar vddv vb nbias tail}
+    set path [file join $::env(SIGNOFF_DIR) model_blocks operating.dat]
+    if {![file isfile $path] || ![file readable $path]} {
+        lo::fail "cannot read $path"
+    }
+    set channel [open $path]
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] ne ""} {
+            lappend rows [regexp -all -inline {\S+} $line]
+        }
+    }
+    close $channel
+    if {[llength $rows] != 2} {
+        lo::fail "$path holds [llength $rows] lines, a header and one row expected"
+    }
+    lassign $rows header values
+    if {[llength $header] != [llength $values]} {
+        lo::fail "$path: [llength $header] names and [llength $values] values"
+    }
+    set point [dict create]
+    foreach name $names {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            lo::fail "$path: no value $name"
+        }
+        set value [lindex $values $index]
+        if {![lo::finite $value]} {
+            lo::fail "$path: $name is '$value'"
+        }
+        dict set point $name $value
+    }
+    puts [format "model: VVAR %.4f V, VDDV %.4f V, VB %.4f V, tail %.3f mA" \
+        [dict get $point vvar] [dict get $point vddv] [dict get $point vb] \
+        [expr {[dict get $point tail] * 1e3}]]
+    return $point
+}
+
+# Simulate the varactors, their coupling and their bias
+# The charge curve drives the gate, the coupling capacitor's tank end and
+# the bias end together, so only the varactor carries current.
+proc model::varactor_blocks {vcoPorts vcoLines point} {
+    variable controls
+    variable tankFrequency
+    set vvar [dict get $point vvar]
+    set vddv [dict get $point vddv]
+    set low [expr {$vvar - 1.0}]
+    set high [expr {$vvar + 1.0}]
+    set slope [expr {($high - $low) / 100e-9}]
+    foreach side {p n} gate {gp gn} tank {tp tn} {
+        set lines [select $vcoLines [list $gate]]
+        set ports [list {*}$vcoPorts $gate]
+        set sub [group model_var_$side $ports $lines]
+        set portNodes [lmap port $vcoPorts {expr {$port eq "vss" ? "0" : $port}}]
+
+        # Charge against gate voltage
+        set nodes [lmap port $portNodes {expr {$port in [list $tank vvar] ? "gate" : $port}}]
+        set text [deck_head "varactor charge, side $side"]
+        append text $sub "\nxvar [join $nodes { }] gate model_var_$side\n"
+        append text "vgate gate 0 pwl(0 $low 100n $high)\nvctrl vctrl 0 0.9\n"
+        append text [fill_ports $portNodes [list gate $tank vvar vctrl] $vddv]
+        append text [control_head] "save i(vgate) v(gate)\n"
+        foreach control $controls {
+            set file [format "varactor_%s_%.2f.dat" $side $control]
+            append text "alter vctrl dc = $control\ntran 0.05n 100n 0 0.05n\n"
+            append text "let current = -i(vgate)\nlet voltage = v(gate)\nwrdata $file voltage current\n"
+            record varactor $side $control $file
+        }
+        append text "quit 0\n.endc\n.end\n"
+        simulate varactor_$side $text
+
+        # Coupling capacitor alone, gate and bias end grounded
+        set nodes [lmap port $portNodes {expr {$port eq "vvar" ? "0" : $port}}]
+        set text [deck_head "varactor coupling, side $side"]
+        append text $sub "\nxvar [join $nodes { }] 0 model_var_$side\n"
+        append text "vtank $tank 0 dc 0 ac 1\nvctrl vctrl 0 0.9\n"
+        append text [fill_ports $portNodes [list $tank vvar vctrl] $vddv]
+        append text [control_head] "ac lin 1 $tankFrequency $tankFrequency\n"
+        append text "let admittance = -i(vtank)\nwrdata coupling_$side.dat admittance\nquit 0\n.endc\n.end\n"
+        simulate coupling_$side $text
+        record coupling $side coupling_$side.dat
+
+        # Small-signal admittance at the bias point
+        set text [deck_head "varactor admittance, side $side"]
+        append text $sub "\nxvar [join $portNodes { }] g model_var_$side\n"
+        append text "vtank $tank 0 dc $vddv ac 1\nvvar vvar 0 $vvar\nvctrl vctrl 0 0.9\n"
+        append text [fill_ports $portNodes [list $tank vvar vctrl] $vddv]
+        append text [control_head]
+        foreach control $controls {
+            set file [format "varactor_ac_%s_%.2f.dat" $side $control]
+            append text "alter vctrl dc = $control\nac lin 1 $tankFrequency $tankFrequency\n"
+            append text "let admittance = -i(vtank)\nwrdata $file admittance\n"
+            record varactor_ac $side $control $file
+        }
+        append text "quit 0\n.endc\n.end\n"
+        simulate varactor_ac_$side $text
+    }
+}
+
+# Hold the remaining ports of a block at their DC levels
+proc model::fill_ports {ports driven vddv} {
+    set text {}
+    foreach port $ports {
+        if {$port in $driven || $port eq "0"} {
+            continue
+        }
+        set level [expr {$port in {vddv vdd vddd rstb} ? $vddv : 0.0}]
+        append text "vhold_$port $port 0 $level\n"
+    }
+    return $text
+}
+
+# Simulate each band bit on and off
+proc model::band_blocks {vcoPorts vcoLines point} {
+    variable tankFrequency
+    set vddv [dict get $point vddv]
+    set vdd $::env(SIGNOFF_VDD)
+    set portNodes [lmap port $vcoPorts {expr {$port eq "vss" ? "0" : $port}}]
+    foreach side {p n} tank {tp tn} {
+        foreach bit {0 1 2} {
+            set node band$side$bit
+            set sub [group model_band_$side$bit [list {*}$vcoPorts $node] [select $vcoLines [list $node]]]
+            set text [deck_head "band bit $bit, side $side"]
+            append text $sub "\nxband [join $portNodes { }] $node model_band_$side$bit\n"
+            append text "vtank $tank 0 dc $vddv ac 1\nvbit b$bit 0 0\n"
+            append text [fill_ports $portNodes [list $tank b$bit] $vddv]
+            append text [control_head]
+            foreach state {on off} level [list $vdd 0] {
+                set file band_$side${bit}_$state.dat
+                append text "alter vbit dc = $level\nac lin 1 $tankFrequency $tankFrequency\n"
+                append text "let admittance = -i(vtank)\nwrdata $file admittance\n"
+                record band $side $bit $state $file
+            }
+            append text "quit 0\n.endc\n.end\n"
+            simulate band_$side$bit $text
+        }
+    }
+}
+
+# Simulate the coil between its ends, centre tap grounded
+proc model::coil_block {} {
+    set text [deck_head "coil"]
+    append text "xl p n 0 coil\nvp p 0 dc 0 ac 0.5\nvn n 0 dc 0 ac 0.5 180\n"
+    append text [control_head] "ac lin 31 3.5e9 6.5e9\n"
+    append text "let admittance = -(i(vp) - i(vn)) / 2\nwrdata coil.dat admittance\nquit 0\n.endc\n.end\n"
+    simulate coil $text
+    record coil coil.dat
+}
+
+# Simulate one quad switch's channel conductance
+# The channel is held 10 mV wide around a common level. The switch has the
+# width and length of circuits/quad.sp but no junction area, so the table holds
+# channel current alone and stays valid below ground, where the pins' own
+# junctions would start to conduct. That junction conduction is not modelled.
+proc model::switch_block {} {
+    variable root
+    set channel [open [file join $root circuits quad.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\s+(.*)$} $text -> size]
+            || ![regexp {\mw=(\S+)} $size -> width] || ![regexp {\ml=(\S+)} $size -> length]} {
+        lo::fail "circuits/quad.sp holds no nfet_01v8 switch with a width and length"
+    }
+    set text [deck_head "quad switch"]
+    append text "xsw d g s 0 sky130_fd_pr__nfet_01v8 w=$width l=$length\n"
+    append text "vg g 0 0\nvcm cm 0 0\nvhd d cm 0.005\nvhs cm s 0.005\n"
+    append text [control_head] "dc vg -1.4 3.2 0.02 vcm -1.4 2.0 0.05\n"
+    append text "let gate = v(g)\nlet channel = v(cm)\nlet conductance = -(i(vhd) + i(vhs)) / 2 / 0.01\n"
+    append text "wrdata switch.dat gate channel conductance\nquit 0\n.endc\n.end\n"
+    simulate switch $text
+    record switch switch.dat
+}
+
+# Simulate the drawn gate net of one quad under an ideal driver
+# The gate net's own lines come from the extracted core, so its coupling
+# capacitor, bias resistor, switches and wiring are the drawn ones. Every
+# other net is held at its DC level while the LO runs.
+proc model::gate_block {corePorts coreLines point} {
+    variable loFrequency
+    variable driverEdge
+    set vdd $::env(SIGNOFF_VDD)
+    set lines [select $coreLines {gi}]
+    set drivers {}
+    foreach line $lines {
+        if {[string match -nocase *cap_mim* $line]} {
+            foreach net [line_nets $line] {
+                if {$net ne "gi"} {
+                    lappend drivers $net
+                }
+            }
+        }
+    }
+    if {[llength $drivers] != 1} {
+        lo::fail "gate net gi has [llength $drivers] coupling capacitors in lo_core, 1 expected"
+    }
+    set driver [lindex $drivers 0]
+    set nets [net_list $lines gi]
+    set text [deck_head "quad gate drive"]
+    append text [group model_gate [list {*}$nets gi] $lines]
+    append text "\nxgate [join [lmap net $nets {expr {$net eq "vss" ? "0" : $net}}] { }] g model_gate\n"
+    set period [expr {1.0 / $loFrequency}]
+    set width [expr {$period / 2.0 - $driverEdge}]
+    append text "vdriver $driver 0 pulse(0 $vdd 0 $driverEdge $driverEdge $width $period)\n"
+    foreach net $nets {
+        if {$net in [list $driver vss]} {
+            continue
+        }
+        if {$net eq "vb"} {
+            append text "vhold_vb vb 0 [dict get $point vb]\n"
+        } else {
+            set level [expr {$net in {vddd rstb} ? $vdd : 0.0}]
+            append text "vhold_$net $net 0 $level\n"
+        }
+    }
+    append text [control_head] "save v(g)\ntran 2p 20n 0 2p\nlet gate = v(g)\nwrdata gate.dat gate\nquit 0\n.endc\n.end\n"
+    simulate gate $text
+    record gate gate.dat
+}
+
+# Simulate the drawn IF node with the switches off
+proc model::hold_block {coreLines point} {
+    set vdd $::env(SIGNOFF_VDD)
+    set lines [select $coreLines {ip}]
+    set nets [net_list $lines ip]
+    set text [deck_head "IF hold node"]
+    append text [group model_hold [list {*}$nets ip] $lines]
+    append text "\nxhold [join [lmap net $nets {expr {$net eq "vss" ? "0" : $net}}] { }] h model_hold\n"
+    append text "vif h 0 dc 0 ac 1\n"
+    foreach net $nets {
+        if {$net eq "vss"} {
+            continue
+        }
+        if {$net eq "vb"} {
+            append text "vhold_vb vb 0 [dict get $point vb]\n"
+        } else {
+            set level [expr {$net in {vddd rstb} ? $vdd : 0.0}]
+            append text "vhold_$net $net 0 $level\n"
+        }
+    }
+    append text [control_head] "ac lin 1 10e6 10e6\nlet admittance = -i(vif)\nwrdata hold.dat admittance\nquit 0\n.endc\n.end\n"
+    simulate hold $text
+    record hold hold.dat
+}
+
+# Every net of some lines but one, in order of first use
+proc model::net_list {lines skip} {
+    set nets {}
+    foreach line $lines {
+        foreach net [line_nets $line] {
+            if {$net ne $skip && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Write the manifest of block data
+proc model::write_manifest {} {
+    variable manifest
+    variable tankFrequency
+    variable loFrequency
+    set channel [open [file join $::env(SIGNOFF_DIR) model_blocks manifest.txt] w]
+    puts $channel "setting corner $::env(SIGNOFF_CORNER)"
+    puts $channel "setting vdd $::env(SIGNOFF_VDD)"
+    puts $channel "setting tank_frequency $tankFrequency"
+    puts $channel "setting lo_frequency $loFrequency"
+    foreach line $manifest {
+        puts $channel $line
+    }
+    close $channel
+}
+
+# Run the Python model and return its printed value
+proc model::python {args} {
+    variable program
+    if {[catch {exec python3 $program {*}$args 2>@ stderr} output]} {
+        lo::fail "model failed: $output"
+    }
+    return $output
+}
+
+# Run the transistor tank and check that it started
+# The amplitude is read from the run's own waveform before any frequency, so
+# a tank that never started is reported as such and not as a missing edge.
+proc model::transistor_tank {code control} {
+    variable startAmplitude
+    set name [format "tune_b%d_v%s" $code [string map {. p} $control]]
+    set failed [catch {tank::measure $code $control 1} result options]
+    set data [file join $::env(SIGNOFF_DIR) $name tune.dat]
+    if {[file isfile $data]} {
+        set waveform [lo::read_data $data time {tank}]
+        set time [dict get $waveform time]
+        set stop [lindex $time end]
+        set swing [lo::swing $time [dict get $waveform tank] [expr {$stop - 12e-9}] $stop]
+        set amplitude [expr {$swing / 2.0}]
+        puts [format "model: transistor tank amplitude %.3f V" $amplitude]
+        if {!($amplitude >= $startAmplitude)} {
+            lo::fail [format "tank amplitude %.3f V is below %.2f V, so the VCO did not start" \
+                $amplitude $startAmplitude]
+        }
+    }
+    if {$failed} {
+        return -options $options $result
+    }
+    return $result
+}
+
+lo::run {
+    lo::command_start {SIGNOFF_VDD SIGNOFF_CORNER}
+    lo::environment SIGNOFF_VDD
+    set blocks [file join $::env(SIGNOFF_DIR) model_blocks]
+    file delete -force $blocks
+    file mkdir $blocks
+
+    # Split the tank and the core from the sign-off netlist
+    lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) vco] vcoPorts vcoLines
+    lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) lo_core] corePorts coreLines
+
+    # Simulate the blocks
+    model::fixed_blocks $vcoPorts $vcoLines
+    set point [model::operating_point]
+    model::varactor_blocks $vcoPorts $vcoLines $point
+    model::band_blocks $vcoPorts $vcoLines $point
+    model::coil_block
+    model::switch_block
+    model::gate_block $corePorts $coreLines $point
+    model::hold_block $coreLines $point
+    model::write_manifest
+
+    # Fit the parameters and run the model
+    puts [model::python fit $blocks [file join $::env(SIGNOFF_DIR) model_parameters.json]]
+    puts [model::python run [file join $::env(SIGNOFF_DIR) model_parameters.json] $::env(SIGNOFF_DIR) \
+        --control $model::compareControl --target $model::target]
+    set summary [file join $::env(SIGNOFF_DIR) model_summary.json]
+    set code [model::python value $summary band_code]
+    set modelLo [model::python value $summary f_lo_hz]
+    set p1db [model::python value $summary p1db_dbm]
+
+    # Run the transistor tank at the model's code
+    set result [model::transistor_tank $code $model::compareControl]
+    set amplitude [dict get $result amplitude]
+    lo::figure vco_amplitude_v $amplitude
+    set transistorLo [dict get $result lo]
+    lo::figure model_fdiv_ghz [expr {$modelLo / 1e9}]
+    lo::figure transistor_fdiv_ghz [expr {$transistorLo / 1e9}]
+    lo::figure fdiv_err_pct [model::python error $modelLo $transistorLo]
+    lo::figure p1db_dbm $p1db
+    lo::figure band_code $code
+}

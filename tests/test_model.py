@@ -1,0 +1,255 @@
+# Model tests
+
+import json
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import hohlo_model as model  # noqa: E402
+
+
+def load_tank_case():
+    with open(os.path.join(CASES, "model_tank.json")) as handle:
+        return json.load(handle)
+
+
+def square_switch(on_conductance):
+    """Switch that conducts a fixed amount above 0.5 V on the gate."""
+    gates = np.round(np.arange(-1.0, 2.05, 0.1), 6)
+    channels = np.round(np.arange(-1.0, 1.05, 0.1), 6)
+    row = np.where(gates > 0.5, on_conductance, 1e-12)
+    return model.Switch(gates, channels, np.tile(row, (len(channels), 1)))
+
+
+def square_wave():
+    return np.array([1.0] * 32 + [0.0] * 32)
+
+
+class LcFrequencyTest(unittest.TestCase):
+
+    def test_lossless_tank(self):
+        print("lc: 1 nH with 1 pF")
+        self.assertAlmostEqual(model.lc_frequency(1e-9, 1e-12) / 5.0329212104e9, 1.0, places=9)
+
+    def test_series_loss_lowers_frequency(self):
+        print("lc: 2 nH with 2 pi ohm across 0.5 pF")
+        frequency = model.lc_frequency(2e-9, 0.5e-12, 2.0 * math.pi)
+        self.assertAlmostEqual(frequency / 5.0080231540e9, 1.0, places=9)
+
+    def test_no_resonance(self):
+        print("lc: zero capacitance and overwhelming loss")
+        with self.assertRaises(model.ModelError):
+            model.lc_frequency(1e-9, 0.0)
+        with self.assertRaises(model.ModelError):
+            model.lc_frequency(1e-9, 1e-12, 100.0)
+
+
+class DescribingFunctionTest(unittest.TestCase):
+
+    grid = np.linspace(0.0, 2.0, 401)
+
+    def test_constant_capacitance(self):
+        print("varactor: a constant 200 fF behind 1 pF")
+        charge = 200e-15 * self.grid
+        for amplitude in (0.01, 0.3):
+            value = model.describing_capacitance(self.grid, charge, 1e-12, 1.0, amplitude)
+            self.assertAlmostEqual(value / model.series(1e-12, 200e-15), 1.0, places=6)
+
+    def test_step_averages_both_sides(self):
+        print("varactor: a step from 100 to 300 fF at the bias averages to 200 fF")
+        charge = np.where(self.grid < 1.0, 100e-15, 300e-15) * (self.grid - 1.0)
+        value = model.describing_capacitance(self.grid, charge, 1.0, 1.0, 0.5)
+        self.assertAlmostEqual(value / 200e-15, 1.0, places=2)
+
+    def test_swing_outside_curve(self):
+        print("varactor: a swing beyond the simulated range")
+        with self.assertRaises(model.ModelError):
+            model.describing_capacitance(self.grid, 200e-15 * self.grid, 1e-12, 1.0, 3.0)
+
+    def test_charge_from_ramp(self):
+        print("varactor: 1 uA for 1 ns is 1 fC")
+        time = np.linspace(0.0, 1e-9, 11)
+        charge = model.charge_curve(time, np.linspace(0.0, 1.0, 11), np.full(11, 1e-6))
+        self.assertAlmostEqual(charge[-1] / 1e-15, 1.0, places=9)
+        with self.assertRaises(model.ModelError):
+            model.charge_curve(time, np.linspace(1.0, 0.0, 11), np.full(11, 1e-6))
+
+
+class TankTest(unittest.TestCase):
+
+    def setUp(self):
+        self.tank = model.Tank(load_tank_case())
+
+    def test_known_frequency_and_amplitude(self):
+        print("tank: code 0 at 0.5 V, 418.3 fF across 2 nH")
+        point = self.tank.solve(0, 0.5)
+        self.assertAlmostEqual(point["c_total_f"] / 418.3333e-15, 1.0, places=5)
+        self.assertAlmostEqual(point["f_vco_hz"] / 5.5022953462e9, 1.0, places=7)
+        self.assertAlmostEqual(point["f_lo_hz"] / 2.7511476731e9, 1.0, places=7)
+        self.assertAlmostEqual(point["amplitude_v"], 1.1743590, places=5)
+
+    def test_band_code_lowers_frequency(self):
+        print("tank: every higher band code is lower in frequency")
+        rows = model.tuning_map(self.tank)
+        self.assertEqual(len(rows), 16)
+        for control in (0.5, 1.0):
+            frequencies = [row["f_vco_hz"] for row in rows if row["control_v"] == control]
+            self.assertTrue(all(b < a for a, b in zip(frequencies, frequencies[1:])), frequencies)
+        self.assertAlmostEqual(rows[14]["f_vco_hz"] / 4.1557979141e9, 1.0, places=7)
+
+    def test_varactor_capacitance_raises_frequency_when_smaller(self):
+        print("tank: the smaller varactor at 1.0 V tunes higher")
+        self.assertGreater(self.tank.solve(3, 1.0)["f_vco_hz"], self.tank.solve(3, 0.5)["f_vco_hz"])
+
+    def test_losses_beyond_gain(self):
+        print("tank: a loss above the pair's gain does not start")
+        parameters = load_tank_case()
+        parameters["varactor"]["p"]["conductance_s"] = [1e-2, 1e-2]
+        parameters["varactor"]["n"]["conductance_s"] = [1e-2, 1e-2]
+        with self.assertRaises(model.ModelError):
+            model.Tank(parameters).solve(0, 0.5)
+
+    def test_missing_parameter(self):
+        print("tank: a parameter set without its coil")
+        parameters = load_tank_case()
+        del parameters["coil"]
+        with self.assertRaises(model.ModelError):
+            model.Tank(parameters)
+
+    def test_unsimulated_control(self):
+        print("tank: a control voltage that was not simulated")
+        with self.assertRaises(model.ModelError):
+            self.tank.solve(0, 0.7)
+
+    def test_nearest_code_in_both_orders(self):
+        print("tank: nearest code to 2.44 GHz, rows in both orders")
+        rows = [{"band_code": 3, "control_v": 0.9, "f_lo_hz": 2.47e9},
+                {"band_code": 4, "control_v": 0.9, "f_lo_hz": 2.43e9},
+                {"band_code": 5, "control_v": 0.5, "f_lo_hz": 2.44e9}]
+        self.assertEqual(model.nearest_code(rows, 0.9, 2.44e9)["band_code"], 4)
+        self.assertEqual(model.nearest_code(rows[::-1], 0.9, 2.44e9)["band_code"], 4)
+        self.assertEqual(model.nearest_code(rows, 0.9, 2.46e9)["band_code"], 3)
+        with self.assertRaises(model.ModelError):
+            model.nearest_code(rows, 1.6, 2.44e9)
+
+
+class QuadTest(unittest.TestCase):
+
+    options = {"if_periods": 24, "settle_periods": 4, "source_ohms": 1e-3}
+
+    def gain_db(self, switch, powers=(-30.0,), hold=0.0):
+        rows = model.compression_sweep(switch, square_wave(), 2.4e9, hold, powers=powers, **self.options)
+        return rows
+
+    def test_ideal_switch_gives_two_over_pi(self):
+        print("quad: 1 ohm switches into 1 kohm give 2/pi")
+        rows = self.gain_db(square_switch(1.0))
+        expected = 20.0 * math.log10(2.0 / math.pi * 1000.0 / 1001.0)
+        self.assertAlmostEqual(rows[0]["conversion_db"], expected, places=2)
+
+    def test_on_resistance_loss(self):
+        print("quad: 1 kohm switches into 1 kohm lose another 6 dB")
+        rows = self.gain_db(square_switch(1e-3))
+        expected = 20.0 * math.log10(2.0 / math.pi * 0.5)
+        self.assertAlmostEqual(rows[0]["conversion_db"], expected, places=2)
+
+    def test_compression_grows_with_input(self):
+        print("quad: square-law switches compress at high input")
+        gates = np.round(np.arange(-1.0, 2.05, 0.05), 6)
+        channels = np.round(np.arange(-1.6, 1.65, 0.05), 6)
+        overdrive = np.maximum(gates[None, :] - channels[:, None] - 0.4, 0.0)
+        switch = model.Switch(gates, channels, 0.02 * overdrive + 1e-9)
+        rows = self.gain_db(switch, powers=(-30.0, 0.0, 6.0, 10.0))
+        compressions = [row["compression_db"] for row in rows]
+        self.assertTrue(all(b < a for a, b in zip(compressions, compressions[1:])), compressions)
+        self.assertLess(compressions[-1], -1.0)
+
+    def test_negative_conductance_fails(self):
+        print("quad: a switch table with the current sign swapped")
+        with self.assertRaises(model.ModelError):
+            square_switch(-1e-3)
+
+    def test_available_power(self):
+        print("quad: 0 dBm from 2 x 50 ohm is 0.894 V of EMF")
+        self.assertAlmostEqual(model.emf_amplitude(0.0), 0.8944272, places=6)
+
+    def test_p1db_interpolates(self):
+        print("quad: 1 dB compression between 2 and 4 dBm")
+        rows = [{"input_dbm": 0.0, "compression_db": 0.0}, {"input_dbm": 2.0, "compression_db": -0.5},
+                {"input_dbm": 4.0, "compression_db": -1.5}]
+        self.assertAlmostEqual(model.p1db(rows), 3.0)
+        with self.assertRaises(model.ModelError):
+            model.p1db(rows[:2])
+
+
+class BlockDataTest(unittest.TestCase):
+
+    def test_coil_fit(self):
+        print("data: coil file of 2 nH and 2 pi ohm")
+        coil = model.fit_coil(os.path.join(CASES, "model_coil.dat"))
+        for inductance, resistance in zip(coil["inductance_h"], coil["resistance_ohm"]):
+            self.assertAlmostEqual(inductance / 2e-9, 1.0, places=6)
+            self.assertAlmostEqual(resistance / (2.0 * math.pi), 1.0, places=6)
+
+    def test_missing_file(self):
+        print("data: a missing file")
+        with self.assertRaises(model.ModelError):
+            model.read_columns(os.path.join(CASES, "model_absent.dat"), ["frequency"])
+
+    def test_garbled_file(self):
+        print("data: a garbled line")
+        with self.assertRaises(model.ModelError):
+            model.fit_coil(os.path.join(CASES, "model_garbled.dat"))
+
+    def test_missing_column(self):
+        print("data: a column that is not there")
+        with self.assertRaises(model.ModelError):
+            model.read_columns(os.path.join(CASES, "model_coil.dat"), ["time"])
+
+    def test_bad_manifest(self):
+        print("data: a manifest line with a missing field")
+        with self.assertRaises(model.ModelError):
+            model.read_manifest(os.path.join(CASES, "model_bad_manifest"))
+        with self.assertRaises(model.ModelError):
+            model.fit_parameters(os.path.join(CASES, "model_absent"))
+
+    def test_garbled_parameters(self):
+        print("data: a parameter file that is not JSON")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "parameters.json")
+            with open(path, "w") as handle:
+                handle.write('{"corner": "tt", "coil": ')
+            with self.assertRaises(model.ModelError):
+                model.read_json(path)
+
+    def test_fundamental_of_capacitor(self):
+        print("data: a 300 fF capacitor driven with a sine reads +300 fF")
+        frequency = 5e9
+        time = np.linspace(0.0, 4e-9, 8001)
+        voltage = 0.3 * np.sin(2.0 * np.pi * frequency * time)
+        current = 300e-15 * 0.3 * 2.0 * np.pi * frequency * np.cos(2.0 * np.pi * frequency * time)
+        phasor = model.fundamental(time, voltage, frequency, 10)
+        self.assertAlmostEqual(phasor.imag, -0.3, places=4)
+        admittance = model.fundamental(time, current, frequency, 10) / phasor
+        self.assertAlmostEqual(admittance.imag / (2.0 * np.pi * frequency) / 300e-15, 1.0, places=3)
+        admittance = model.fundamental(time, -current, frequency, 10) / phasor
+        self.assertLess(admittance.imag, 0.0)
+
+    def test_percent_error(self):
+        print("data: agreement error in both directions")
+        self.assertAlmostEqual(model.percent_error(2.46e9, 2.44e9), 0.8196721, places=6)
+        self.assertAlmostEqual(model.percent_error(2.42e9, 2.44e9), 0.8196721, places=6)
+        with self.assertRaises(model.ModelError):
+            model.percent_error(2.44e9, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

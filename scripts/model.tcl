@@ -543,45 +543,48 @@ proc model::transistor_tank {code control} {
     return $result
 }
 
-lo::run {
-    lo::command_start {SIGNOFF_VDD SIGNOFF_CORNER}
-    lo::environment SIGNOFF_VDD
-    set blocks [file join $::env(SIGNOFF_DIR) model_blocks]
-    file delete -force $blocks
-    file mkdir $blocks
+# Run the bench when called as a script, not when a test sources it
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    lo::run {
+        lo::command_start {SIGNOFF_VDD SIGNOFF_CORNER}
+        lo::environment SIGNOFF_VDD
+        set blocks [file join $::env(SIGNOFF_DIR) model_blocks]
+        file delete -force $blocks
+        file mkdir $blocks
 
-    # Split the tank and the core from the sign-off netlist
-    lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) vco] vcoPorts vcoLines
-    lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) lo_core] corePorts coreLines
+        # Split the tank and the core from the sign-off netlist
+        lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) vco] vcoPorts vcoLines
+        lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) lo_core] corePorts coreLines
 
-    # Simulate the blocks
-    model::fixed_blocks $vcoPorts $vcoLines
-    set point [model::operating_point]
-    model::varactor_blocks $vcoPorts $vcoLines $point
-    model::band_blocks $vcoPorts $vcoLines $point
-    model::coil_block
-    model::switch_block
-    model::gate_block $corePorts $coreLines $point
-    model::hold_block $coreLines $point
-    model::write_manifest
+        # Simulate the blocks
+        model::fixed_blocks $vcoPorts $vcoLines
+        set point [model::operating_point]
+        model::varactor_blocks $vcoPorts $vcoLines $point
+        model::band_blocks $vcoPorts $vcoLines $point
+        model::coil_block
+        model::switch_block
+        model::gate_block $corePorts $coreLines $point
+        model::hold_block $coreLines $point
+        model::write_manifest
 
-    # Fit the parameters and run the model
-    puts [model::python fit $blocks [file join $::env(SIGNOFF_DIR) model_parameters.json]]
-    puts [model::python run [file join $::env(SIGNOFF_DIR) model_parameters.json] $::env(SIGNOFF_DIR) \
-        --control $model::compareControl --target $model::target]
-    set summary [file join $::env(SIGNOFF_DIR) model_summary.json]
-    set code [model::python value $summary band_code]
-    set modelLo [model::python value $summary f_lo_hz]
-    set p1db [model::python value $summary p1db_dbm]
+        # Fit the parameters and run the model
+        puts [model::python fit $blocks [file join $::env(SIGNOFF_DIR) model_parameters.json]]
+        puts [model::python run [file join $::env(SIGNOFF_DIR) model_parameters.json] $::env(SIGNOFF_DIR) \
+            --control $model::compareControl --target $model::target]
+        set summary [file join $::env(SIGNOFF_DIR) model_summary.json]
+        set code [model::python value $summary band_code]
+        set modelLo [model::python value $summary f_lo_hz]
+        set p1db [model::python value $summary p1db_dbm]
 
-    # Run the transistor tank at the model's code
-    set result [model::transistor_tank $code $model::compareControl]
-    set amplitude [dict get $result amplitude]
-    lo::figure vco_amplitude_v $amplitude
-    set transistorLo [dict get $result lo]
-    lo::figure model_fdiv_ghz [expr {$modelLo / 1e9}]
-    lo::figure transistor_fdiv_ghz [expr {$transistorLo / 1e9}]
-    lo::figure fdiv_err_pct [model::python error $modelLo $transistorLo]
-    lo::figure p1db_dbm $p1db
-    lo::figure band_code $code
+        # Run the transistor tank at the model's code
+        set result [model::transistor_tank $code $model::compareControl]
+        set amplitude [dict get $result amplitude]
+        lo::figure vco_amplitude_v $amplitude
+        set transistorLo [dict get $result lo]
+        lo::figure model_fdiv_ghz [expr {$modelLo / 1e9}]
+        lo::figure transistor_fdiv_ghz [expr {$transistorLo / 1e9}]
+        lo::figure fdiv_err_pct [model::python error $modelLo $transistorLo]
+        lo::figure p1db_dbm $p1db
+        lo::figure band_code $code
+    }
 }

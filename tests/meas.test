@@ -991,6 +991,35 @@ test hierarchy-text {include lines are dropped and the rest is kept} -body {
     list [lo::hierarchy_text $path] [failure {lo::hierarchy_text [file join $scratch none.sp]}]
 } -match glob -result [list "* top\nX1 a b cell\n.ends\n\n" {failed: cannot read*}]
 
+# Read the model bench's netlist blocks
+source [file join $root scripts model.tcl]
+set netlist [file join $cases model_netlist.spice]
+
+test model-subckt-lines {the named subcircuit, continuation joined, comments dropped} -body {
+    lassign [model::subckt_lines $netlist vco] ports lines
+    list $ports [llength $lines] [lindex $lines 0]
+} -result {{vddv vss tp tn} 3 {XM1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8}}
+
+test model-subckt-other {the second subcircuit alone} -body {
+    model::subckt_lines $netlist other
+} -result {{a b} {{R1 A B 1k}}}
+
+test model-subckt-missing {a missing subcircuit or file fails} -body {
+    list [failure {model::subckt_lines $netlist buffer}] \
+        [failure {model::subckt_lines [file join $cases none.spice] vco}]
+} -match glob -result {{failed: *holds 0 subcircuits named buffer*} {failed: cannot read*}}
+
+test model-select {lines that touch a net, and lines that do not} -body {
+    lassign [model::subckt_lines $netlist vco] ports lines
+    list [lmap line [model::select $lines {GP}] {lindex $line 0}] \
+        [lmap line [model::select $lines {gp} 0] {lindex $line 0}]
+} -result {XC1 {XM1 CwP}}
+
+test model-line-nets {nets without parameters, values or model names} -body {
+    lassign [model::subckt_lines $netlist vco] ports lines
+    list [model::line_nets [lindex $lines 0]] [model::line_nets [lindex $lines 2]]
+} -result {{tp tn tail vss} {tp vss}}
+
 # Count and clean up
 set passed $tcltest::numTests(Passed)
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]

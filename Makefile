@@ -21,8 +21,9 @@ wake: sequencer
 	signoff sim signoff/hohlo.toml wake --corner tt
 
 # Run each block's shortest bench at the crossings of the range, outside CI
-crossings: sequencer
-	tclsh scripts/crossings.tcl
+# CROSSING_BENCHES picks some benches, for example make crossings CROSSING_BENCHES='tune wake'
+crossings: sequencer layout
+	tclsh scripts/crossings.tcl $(CROSSING_BENCHES)
 
 # Run 300 quadrature mismatch samples at both slow corners, outside CI
 quad-mismatch: sequencer

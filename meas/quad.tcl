@@ -44,4 +44,7 @@ lo::run {
     set offset [expr {[lo::average $time $gates $start $stop]
         - [lo::average $time [dict get $data vb] $start $stop]}]
     lo::figure gate_dc_minus_vb_mv [expr {$offset * 1e3}]
+
+    # Find the highest quad gate over the whole run, divider release included
+    lo::figure gate_peak_v [lindex [lo::highest $time $data {gi gib gq gqb} [lindex $time 0] [lindex $time end]] 0]
 }

@@ -762,21 +762,38 @@ test wake-missing-supply {a run without SIGNOFF_VDD fails} -body {
 # Other post scripts
 
 # Write a quadrature run whose Q lags by the given angle after 10 ns
-proc quad_case {name lag {stop 20e-9}} {
+# A spike lifts one gate at 1 ns, inside the first LO cycles.
+proc quad_case {name lag {stop 20e-9} {spike {}}} {
     set folder [case_folder $name]
     set times [grid $stop 8e-12]
     set theta {2.0 * $::pi * 2.44e9 * $t}
     set lagged "($theta - (\$t < 10e-9 ? 60.0 : $lag) * \$::pi / 180.0)"
-    write_data [file join $folder quad.dat] {time gi gib gq gqb vb} [list $times \
-        [sample $times "0.52 + 0.7 * sin($theta)"] [sample $times "0.52 - 0.7 * sin($theta)"] \
-        [sample $times "0.52 + 0.7 * sin($lagged)"] [sample $times "0.52 - 0.7 * sin($lagged)"] \
-        [lmap t $times {expr {0.5}}]]
+    set columns [dict create time $times \
+        gi [sample $times "0.52 + 0.7 * sin($theta)"] gib [sample $times "0.52 - 0.7 * sin($theta)"] \
+        gq [sample $times "0.52 + 0.7 * sin($lagged)"] gqb [sample $times "0.52 - 0.7 * sin($lagged)"] \
+        vb [lmap t $times {expr {0.5}}]]
+    foreach {gate peak} $spike {
+        dict set columns $gate [lmap t $times v [dict get $columns $gate] {
+            expr {abs($t - 1e-9) < 0.02e-9 ? $peak : $v}
+        }]
+    }
+    write_data [file join $folder quad.dat] [dict keys $columns] [dict values $columns]
     return $folder
 }
 
 test quad-script {quadrature error over the last 16 cycles and gate bias} -body {
     check_figures [run_script quad [quad_case quad 87.0] {SIGNOFF_VDD 1.8}] \
-        {err_deg 3.0 0.02 skew_deg -3.0 0.02 gate_dc_minus_vb_mv 20.0 0.01}
+        {err_deg 3.0 0.02 skew_deg -3.0 0.02 gate_dc_minus_vb_mv 20.0 0.01 gate_peak_v 1.22 0.002}
+} -result {code 0}
+
+test quad-gate-peak-first {the highest quad gate, a spike on I with a lower one on Qb} -body {
+    check_figures [run_script quad [quad_case quad-peak-i 87.0 20e-9 {gi 1.9 gqb 1.6}] {SIGNOFF_VDD 1.8}] \
+        {gate_peak_v 1.9 1e-6 err_deg 3.0 0.02}
+} -result {code 0}
+
+test quad-gate-peak-last {the highest quad gate, a spike on Qb with a lower one on I} -body {
+    check_figures [run_script quad [quad_case quad-peak-qb 87.0 20e-9 {gi 1.6 gqb 1.9}] {SIGNOFF_VDD 1.8}] \
+        {gate_peak_v 1.9 1e-6}
 } -result {code 0}
 
 # The run ends 0.06 ns after the 48th rising edge of I, before the last Q

@@ -409,6 +409,9 @@ proc draw_quad {} {
 # CML latch
 # Each pair shares one diffusion in ABBA order, with a shorted dummy finger
 # on either end tied to the end strip's own net.
+# The sense row's outer strips and dummies sit on QN and the hold row's on QP,
+# so both outputs carry the same junction load. Unequal loads skew the driver
+# pair, and the quads then pass the LO to both RF pins in common mode.
 proc draw_latch {} {
     global size
     load latch
@@ -457,8 +460,8 @@ proc draw_latch {} {
     }
     gate_lines sense top [string map {A DP B DN} $top] [dict create DP [expr {$ys + 1.75}] DN [expr {$ys + 2.3}]] -3.8 3.8
     gate_lines sense bottom [string map {A DP B DN} $bottom] [dict create DP [expr {$ys - 1.75}] DN [expr {$ys - 2.3}]] -3.8 3.8
-    gate_lines hold top [string map {A QP B QN} $top] [dict create QP [expr {$yh + 1.75}] QN [expr {$yh + 2.3}]] -2.8 2.8
-    gate_lines hold bottom [string map {A QP B QN} $bottom] [dict create QP [expr {$yh - 1.75}] QN [expr {$yh - 2.3}]] -2.8 2.8
+    gate_lines hold top [string map {A QN B QP} $top] [dict create QP [expr {$yh + 1.75}] QN [expr {$yh + 2.3}]] -2.8 2.8
+    gate_lines hold bottom [string map {A QN B QP} $bottom] [dict create QP [expr {$yh - 1.75}] QN [expr {$yh - 2.3}]] -2.8 2.8
     gate_lines clock top [string map {A CKP B CKN} $order] [dict create CKP [expr {$yc + 2.0}] CKN [expr {$yc + 2.55}]] -4.5 4.5
 
     # Vertical nets on third metal
@@ -474,8 +477,8 @@ proc draw_latch {} {
     }
     foreach {net y} [list DP [expr {$ys - 1.75}] DP [expr {$ys + 1.75}] DN [expr {$ys - 2.3}] DN [expr {$ys + 2.3}] \
             ST [expr {$yc + 0.5}] ST $ys SH $yc SH $yh \
-            QN [expr {$yh - 2.3}] QN [expr {$yh + 0.5}] QN [expr {$yh + 2.3}] QN [expr {$ys + 0.5}] \
-            QP [expr {$yh - 1.75}] QP [expr {$yh - 0.5}] QP [expr {$yh + 1.75}] QP [expr {$ys - 0.5}]] {
+            QN [expr {$yh - 2.3}] QN [expr {$yh - 0.5}] QN [expr {$yh + 2.3}] QN [expr {$ys + 0.5}] \
+            QP [expr {$yh - 1.75}] QP [expr {$yh + 0.5}] QP [expr {$yh + 1.75}] QP [expr {$ys - 0.5}]] {
         via 2 $column($net) $y
     }
 

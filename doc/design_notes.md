@@ -16,5 +16,10 @@
 - RSTI rides about 35 mV above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. At 1.98 V it peaks at 2.04 V (wake run at ss_cold_high). The turn-on overshoot to 2.35 V that the first landing showed is gone, and a buf_4 holds the net. The residual ripple was not mended further.
 - The VCO header dropped 43 mV at ss_cold. It now has three units.
 - A planted fault that swaps the Q drivers' divider phases first crashed the quadrature measurement instead of failing its row. With Q leading, the falling Q edge of the last I cycle lies after the end of the run, and the measurement stopped on the missing edge. It now drops such a last cycle, and the planted fault reads 179.9 degrees on the extracted core at tt.
-- The LO leakage stretch row went from -62 dBm on the first landing's schematic to -47.4 dBm at ss_cold_lowrc on the extracted core, while the schematic of this landing gives -109 dBm there. The drawn quads put the two gate bars on opposite sides of the switch row, so GP and GN couple unequally into RFP and RFN. The row gates nothing and is not mended yet.
+- The LO leakage stretch row went from -62 dBm on the first landing's schematic to -47.4 dBm at ss_cold_lowrc on the extracted core, while the schematic gave -109 dBm there. In an extracted leak run at tt the LO at the RF port was 0.83 mV in common mode and 0.008 mV in difference. The quad gate bars couple unequally into the RF straps (36 aF more from GIB than from GI on RFP, 13 aF on RFN), but that is far too little to explain it. The quad gates were 7 degrees from antiphase, and the skew came from the divider. Both ends of every latch row, with their shorted dummies, were on QN, so IN and QN carried nearly four times the junction area of IP and QP and swung 282 mV against 304 mV. The hold row now puts its outer strips on QP, so each output carries 9.29 um2 of junction. In `signoff sim` leak runs on the extracted core this gave -58.7 dBm at tt, -58.4 dBm at ss_cold and ff_hot, -58.3 dBm at ss_cold_lowrc and -59.7 dBm at ff_hot_low, with a conversion gain of -3.77 dB and an I/Q mismatch of 0.06 dB at ss_cold_lowrc. The longer route to the far driver still adds 4.7 fF to IN and QN and leaves the gates 1.8 degrees from antiphase.
 - The first wake runs with the new drivers put the LO of band code 4 at 2.67 GHz at the low-capacitance corners, and the tune bench chose code 7, the end of the bank, at ss_cold_lowrc, ff_hot_low and tt_lowrc, with f_high only 4 MHz above 2.480 GHz at ff_hot_low. The fixed tank capacitors are now 7.7 um squares, so those corners choose code 5 and code 7 is spare. In the last whole run f_high is at least 2.519 GHz and f_low at most 2.348 GHz.
+- The random-state run of the sequencer bench found LO_READY high with VCO_EN low. In 256 power-ups with PD low from time zero, 20 started with the LO_READY flop set and VCO_EN clear, and the state held until the first gated CLK32 edge, or for as long as CLK32 was absent. The flop is now an internal `ready`, and LO_READY is `ready & VCO_EN`, so it can never be high without VCO_EN. The datasheet still requires PD high while VDD ramps.
+- LO_READY dipped 0.30 V below VSS just before it rose in the wake run at ss_cold_lowrc, although the d_cosim bridges already had 100 ps edges. A standalone run of the kit buf_2 at ss_cold gave the same -0.31 V with its output bare and -0.04 V with an inv_2 and 20 fF on it, so the dip came from the unloaded output in the bench, where the input stage's edge couples through the output devices. The wake bench now loads LO_READY with a receiver's inv_2 and 20 fF, and the project row wake_ready_undershoot holds it above -100 mV.
+- The model's first fixed tank capacitance came from a small-signal AC run of the tank at its operating point. It put the divided LO 1.06% below the transistor transient at tt (band code 4, VCTRL = 0.9 V), because the pair and the buffer lose about 14 fF differential under the real swing. The model bench now drives the fixed part of the tank with sines of 0.2 to 1.2 V and takes the capacitance at the amplitude where the pair's negative conductance cancels the losses. The error is then 0.11 to 0.15% at the five corners.
+- A first planted circuit fault drew every band-bank unit at 4.5 um in place of 5.5 um. No row caught it, because the tuning search moved to another code (code 7 at ff_hot_low, with 2.358 to 2.583 GHz). The planted fault now draws the fixed tank capacitors one size too large, which leaves even code 0 below 2.480 GHz at ss_cold.
+- The stock flow's Verilog reader stopped on the `$_DLATCH_PN0_` cell of the clock gate. The flow script gives it a run-time module that maps the cell onto sky130_fd_sc_hd__dlrtp_1, the same latch that `make sequencer` maps it to. The RTL is unchanged.

@@ -187,13 +187,9 @@ proc model::fixed_blocks {vcoPorts vcoLines} {
         set name [format "fixed_%.1f" $amplitude]
         set text [deck_head "tank without varactors and band bank, $amplitude V"]
         append text $chain \n [group model_fixed $vcoPorts $fixed] \n
-        append text [string map [list @VDD@ $vdd @HALF@ $half @F@ $tankFrequency] {
-* Supplies and bias current
-vdd vdd 0 @VDD@
-vbench bench 0 @VDD@
-iref ref 0 100u
-xref1 ref ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xref2 ibias ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+        append text [string map [list @VDD@ $vdd @HALF@ $half @F@ $tankFrequency] [string map [list \
+            @SUPPLY@ [string trimright $tank::supplyLines] @CHAIN@ [string trimright $tank::chainLines]] {
+@SUPPLY@
 
 * Enables, divider released after 2 ns
 vbias_en bias_en 0 @VDD@
@@ -209,14 +205,8 @@ vtp tp vddv dc 0 sin(0 @HALF@ @F@)
 vtn tn vddv dc 0 sin(0 -@HALF@ @F@)
 
 xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 model_fixed
-xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar rfp rfn ip in qp qn lo_chain
-rrfp rfp 0 50
-rrfn rfn 0 50
-rip ip 0 1k
-rin in 0 1k
-rqp qp 0 1k
-rqn qn 0 1k
-}]
+@CHAIN@
+}]]
         append text [control_head]
         if {$first} {
             append text "op\nlet vvar = v(vvar)\nlet vddv = v(vddv)\nlet vb = v(xdut.vb)\nlet nbias = v(nbias)\n"
@@ -438,17 +428,7 @@ proc model::gate_block {corePorts coreLines point} {
     set period [expr {1.0 / $loFrequency}]
     set width [expr {$period / 2.0 - $driverEdge}]
     append text "vdriver $driver 0 pulse(0 $vdd 0 $driverEdge $driverEdge $width $period)\n"
-    foreach net $nets {
-        if {$net in [list $driver vss]} {
-            continue
-        }
-        if {$net eq "vb"} {
-            append text "vhold_vb vb 0 [dict get $point vb]\n"
-        } else {
-            set level [expr {$net in {vddd rstb} ? $vdd : 0.0}]
-            append text "vhold_$net $net 0 $level\n"
-        }
-    }
+    append text [hold_nets $nets [list $driver vss] $point]
     append text [control_head] "save v(g)\ntran 2p 20n 0 2p\nlet gate = v(g)\nwrdata gate.dat gate\nquit 0\n.endc\n.end\n"
     simulate gate $text
     record gate gate.dat
@@ -456,15 +436,26 @@ proc model::gate_block {corePorts coreLines point} {
 
 # Simulate the drawn IF node with the switches off
 proc model::hold_block {coreLines point} {
-    set vdd $::env(SIGNOFF_VDD)
     set lines [select $coreLines {ip}]
     set nets [net_list $lines ip]
     set text [deck_head "IF hold node"]
     append text [group model_hold [list {*}$nets ip] $lines]
     append text "\nxhold [join [lmap net $nets {expr {$net eq "vss" ? "0" : $net}}] { }] h model_hold\n"
     append text "vif h 0 dc 0 ac 1\n"
+    append text [hold_nets $nets {vss} $point]
+    append text [control_head] "ac lin 1 10e6 10e6\nlet admittance = -i(vif)\nwrdata hold.dat admittance\nquit 0\n.endc\n.end\n"
+    simulate hold $text
+    record hold hold.dat
+}
+
+# Hold the nets of a core block at their DC levels
+# VB takes the chain's operating point, the supply and RSTB sit at VDD, and
+# every other net at VSS.
+proc model::hold_nets {nets skip point} {
+    set vdd $::env(SIGNOFF_VDD)
+    set text {}
     foreach net $nets {
-        if {$net eq "vss"} {
+        if {$net in $skip} {
             continue
         }
         if {$net eq "vb"} {
@@ -474,9 +465,7 @@ proc model::hold_block {coreLines point} {
             append text "vhold_$net $net 0 $level\n"
         }
     }
-    append text [control_head] "ac lin 1 10e6 10e6\nlet admittance = -i(vif)\nwrdata hold.dat admittance\nquit 0\n.endc\n.end\n"
-    simulate hold $text
-    record hold hold.dat
+    return $text
 }
 
 # Every net of some lines but one, in order of first use

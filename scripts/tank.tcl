@@ -7,6 +7,23 @@ namespace eval tank {
     variable bandNodes {bandp0 bandn0 bandp1 bandn1 bandp2 bandn2}
     variable ratioTolerance 0.001
     variable bandPeak {}
+
+    # Supplies, bias current and the chain's loads, shared with the model bench
+    variable supplyLines {* Supplies and bias current
+vdd vdd 0 @VDD@
+vbench bench 0 @VDD@
+iref ref 0 100u
+xref1 ref ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xref2 ibias ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+}
+    variable chainLines {xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar rfp rfn ip in qp qn lo_chain
+rrfp rfp 0 50
+rrfn rfn 0 50
+rip ip 0 1k
+rin in 0 1k
+rqp qp 0 1k
+rqn qn 0 1k
+}
 }
 
 # Write one tuning deck
@@ -23,13 +40,8 @@ proc tank::write_deck {path code vctrl} {
     puts $channel ".include $::env(SIGNOFF_HEADER)"
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
     puts $channel [lo::hierarchy_text [file join $root circuits lo_chain.sp]]
-    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2] {
-* Supplies and bias current
-vdd vdd 0 @VDD@
-vbench bench 0 @VDD@
-iref ref 0 100u
-xref1 ref ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xref2 ibias ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+    set template [string map [list @SUPPLY@ [string trimright $tank::supplyLines] @CHAIN@ [string trimright $tank::chainLines]] {
+@SUPPLY@
 
 * Enables with real edges
 vbias_en bias_en_source 0 pwl(0 0 0.5n 0 0.6n @VDD@)
@@ -58,13 +70,7 @@ ikick tp tn dc 0 trrandom(2 9.973p 0 1.3u 0)
 * Tank, chain and RF terminations
 xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 vco
 xl tp tn vddv coil
-xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar rfp rfn ip in qp qn lo_chain
-rrfp rfp 0 50
-rrfn rfn 0 50
-rip ip 0 1k
-rin in 0 1k
-rqp qp 0 1k
-rqn qn 0 1k
+@CHAIN@
 
 .control
 set num_threads=1
@@ -86,6 +92,7 @@ wrdata tune.dat tank lo gate bandp0 bandn0 bandp1 bandn1 bandp2 bandn2
 quit 0
 .endc
 .end}]
+    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2] $template]
     close $channel
 }
 

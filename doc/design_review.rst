@@ -32,7 +32,7 @@ Serious findings
      - The 100 uA bench current flows to VSS in power-down, and an ideal source into an opened pin stops the simulation.
      - A series switch (XSN, XSP in ``bias``) opens IBIAS from the diode in power-down. The benches feed IBIAS from a PMOS mirror with real compliance.
      - The pd bench at ff_hot prints ibias_ua beside idd_ua. The wake bench at ss_cold prints the tail current when DIV_RST falls.
-     - Made. At ff_hot ibias_ua is 0.353 uA and idd_ua 0.025 uA. tail_rst_pct is 101.0% at ss_cold. The switch was later moved out of the pin's current path (L4).
+     - Made. At ff_hot ibias_ua is 0.353 uA and idd_ua 0.025 uA. tail_rst_pct is 100.0% at ss_cold. The switch was later moved out of the pin's current path (L4).
    * - R3
      - A divider sized for 4.80 to 4.96 GHz miscounts at the ends of the tuning map and steers the band search.
      - The divider is sized for the whole map. The tune bench stops with an error when the divided LO is not half the VCO within 0.1% (``lo::is_half``, with its own tests).
@@ -65,17 +65,17 @@ Minor findings
      - VB and the mirror are not settled by the end of the bias slot, and no wake row sees it.
      - VB is charged by a tenfold replica until VCO_EN. In reset each driver's output inverter is closed on itself, so all four outputs sit at their running mean and the divider release puts no common-mode step on the quad gates. Before the first fix of this kind VB sat 270 mV below its final value at LO_READY at tt.
      - The wake bench prints vb_err_mv at LO_READY and tail_rst_pct when DIV_RST falls, at every corner. The project rows wake_vb_settled (within 30 mV) and wake_tail_settled (95 to 105%) hold them.
-     - Made. vb_err_mv is 6.7, 9.9, 4.1, 8.1 and 7.1 mV at the five corners. tail_rst_pct is 98.1 to 101.1%.
+     - Made. vb_err_mv is 6.7, 10.9, 3.9, 6.8 and 6.6 mV at the five corners. tail_rst_pct is 99.8 to 100.8%.
    * - R7
      - AC-coupled quad gates and band-bank nodes swing below VSS, so an NMOS pull-down on them conducts backwards.
      - No NMOS pull-down sits on an AC-coupled node. PD pulls VB, and the off bank nodes are biased to the gated VDD through res_high_po.
      - The quad bench prints gate_dc_minus_vb_mv at every corner. The gain bench does not print it.
-     - Made. 5.6, 8.1, 3.9, 3.5 and 3.6 mV at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_low.
+     - Made. 5.5, 8.2, 3.8, 3.5 and 3.6 mV at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_low.
    * - R8
      - The model bench's own VCO transient has no start-up kick.
-     - The model bench will use the seeded trrandom kick of the tune and wake benches.
-     - The model bench prints the VCO amplitude before it measures frequency.
-     - Not made. The model bench is not built yet and stands in the pending list.
+     - The model bench runs its tank transient with the tuning bench's own deck and seeded trrandom kick.
+     - The model bench prints vco_amplitude_v, read from the run's own waveform before any frequency, and fails below 0.2 V.
+     - Made. The tank amplitude was 0.545 to 0.621 V and fdiv_err_pct 0.11 to 0.15% at the five corners.
    * - R9
      - Bridges at a fixed level leave the hvt headers partly on, so the rails charge in power-down and the wake looks faster than it is.
      - The d_cosim bridges drive kit inverters and buffers on VDD, and PD is high for 125 ns before release. Each header now also has an NMOS that holds its rail at VSS in power-down. Before that fix the bias rail floated at 731 mV at tt.
@@ -83,9 +83,9 @@ Minor findings
      - Made. Below 0.002 mV at every corner.
    * - R10
      - With VDD ramping while PD is low, the registers start anywhere and LO_READY can be high with VCO_EN low.
-     - The datasheet will require PD high while VDD ramps.
-     - An Icarus run from random register states that never shows LO_READY high with VCO_EN low.
-     - Not made. The run and the datasheet are not built yet and stand in the pending list.
+     - The datasheet requires PD high while VDD ramps. The random-state run found LO_READY high with VCO_EN low in 20 of 256 power-ups with PD low, so LO_READY is now gated with VCO_EN.
+     - The seq bench's random-state run (256 power-ups with PD high first and 256 with PD low), held by the project row sequencer_random_state.
+     - Made. No violation in the last whole run.
    * - R11
      - The MIM spread is larger than the plan's 11%, so the chosen code can land on the end of the bank.
      - The bank is sized from the kit model at the extremes, with a spare code at each end at tt.
@@ -95,7 +95,7 @@ Minor findings
      - An exhaustive band search of sixteen transients can pass the 30-minute limit of a run.
      - The search estimates the code from codes 0 and 7 at 0.9 V, verifies it at both ends of the control range and tries one neighbour on a miss, so it runs at most six transients.
      - The per-run times at ss_cold in the CI log.
-     - In part. The CI log gives only the whole spec check's time. In the last whole run on this machine the tune bench at ss_cold ran four transients in about six minutes, as read from its file times.
+     - In part. The CI log gives only the whole spec check's time. In the last whole run the tune bench at ss_cold ran four transients in 6.7 minutes, 1.3 to 1.9 minutes each, as read from its file times.
 
 Second reading of the plan
 --------------------------
@@ -141,12 +141,12 @@ runs that each row names.
      - At ss_cold_lowrc the smallest driver swing at LO_READY is 15.4% with the LO at 2.67 GHz, the conversion gain -6.004 dB and the driver loop margin 56.6 degrees. At ff_hot_low the swing is 29.9%.
      - The driver's second stage copies the lvt input stage, the reset is a transmission gate across the output inverter, and the latch pairs are 8/0.15 lvt with 620 ohm loads and twice the clock-switch bias.
      - Every row at the five corners, and ``make crossings`` at seven more crossings of the range.
-     - Made. In the last whole run, with lo_core extracted, the smallest wake swing is 92.4% at ss_cold_lowrc, the lowest conversion gain -3.95 dB at ff_hot_low and the smallest loop margin 80.0 degrees at ss_cold_lowrc. The crossings record is in ``doc/crossings.md``.
+     - Made. In the last whole run, with lo_core extracted, the smallest wake swing is 95.3% at ss_cold_lowrc, the lowest conversion gain -3.93 dB at ff_hot_low and the smallest loop margin 80.0 degrees at ss_cold_lowrc. The crossings record is in ``doc/crossings.md``.
    * - L2
      - The 30 samples at ss_cold have an RMS skew of 1.63 degrees against a budget of 1.0, and the worst of 30 at ss_cold_lowrc is 4.87 degrees.
      - Block-by-block runs showed the driver input stage and the divider setting the spread. The input stage PMOS is four times larger.
      - The locked 30-sample row at ss_cold and ss_cold_lowrc, and ``make quad-mismatch`` with 300 samples at both.
-     - Made. The 300-sample runs on the schematic give a sigma of 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc, worst samples 2.03 and 2.12 degrees. The worst of the 30 locked samples with lo_core extracted is 2.30 degrees.
+     - Made. The 300-sample runs on the schematic give a sigma of 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc, worst samples 2.03 and 2.12 degrees. The worst of the 30 locked samples with lo_core extracted is 2.24 degrees.
    * - L3
      - Off band-bank nodes biased at VDDV carry the tank swing and reach 2.26 V at ff_hot.
      - Each off band node sits at 0.6 VDDV on its own poly divider (200 kohm to VDDV, 300 kohm to VSS). VVAR was not used, because an on switch would pull it down with the band code.
@@ -161,12 +161,12 @@ runs that each row names.
      - The quad gates reach 2.22 V at divider release at ff_hot.
      - The reset shorts the latch outputs, so the driver inputs store no offset, and the driver outputs sit at their trip point in reset.
      - The wake bench prints gate_peak_v from PD release to the end of the run. The project row wake_gate_stress holds it to 1.98 V.
-     - Made. The highest quad gate is 1.555 V at ss_cold in the last whole run. In the crossings record it reached 2.17 V at ss_cold_high (1.98 V) before the latch reset was changed.
+     - Made. The highest quad gate in the wake bench is 1.550 V at ss_cold in the last whole run. In the crossings record it reached 2.17 V at ss_cold_high (1.98 V) before the latch reset was changed. That crossing is now the project row quad_gate_stress_high_supply, the quad bench at ss_cold with VDD at 1.98 V, which gave 1.809 V.
    * - L6
      - RSTI reaches 2.35 V at VCO_EN at ff_hot.
      - RSTI is driven by a buf_4. The turn-on overshoot is gone, and a clock ripple of about 35 mV over VDD remains while DIV_RST is high.
      - The wake bench prints rsti_peak_v. No row holds it.
-     - Made. RSTI peaks at 2.04 V in a wake run at ss_cold_high (1.98 V), a ripple while DIV_RST is high.
+     - Made. RSTI peaks at 2.07 V in a ``signoff sim`` wake run at ss_cold with VDD at 1.98 V, made before the latch wiring change, a ripple while DIV_RST is high. No row holds it.
    * - L7
      - The VCO header drops 43 mV at ss_cold.
      - The VCO header has three units.
@@ -174,11 +174,11 @@ runs that each row names.
      - Made, with the run of the other wake rows.
    * - L8
      - The wake bench runs band code 4 at every corner, so the LO lies outside 2.400 to 2.480 GHz.
-     - Not mended here. The wake bench still runs band code 4.
-     - A wake bench that picks the band code per corner.
-     - Not made. It stands in the pending list.
+     - The wake bench is a command bench that picks the code nearest 2.44 GHz at VCTRL = 0.9 V from two tank runs at codes 0 and 7, as the tuning bench estimates its code.
+     - The project row wake_lo_in_band holds the LO at LO_READY within 2.400 to 2.480 GHz at every corner.
+     - Made. The wake bench picked codes 4, 2, 6, 7 and 6 at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_low, and the LO was 2.430 to 2.460 GHz.
    * - L9
      - The d_cosim bridges switch in 10 ps and kick LO_READY below VSS.
-     - The d_cosim output bridges have 100 ps edges, as a kit flop's output has.
-     - The wake bench at every corner.
-     - In part. The bridges run with 100 ps edges in the last whole run, but no figure prints the LO_READY undershoot.
+     - The d_cosim output bridges have 100 ps edges, as a kit flop's output has. The undershoot remained at -0.30 V with a bare LO_READY, because the buf_2 output was unloaded, so the wake bench now loads LO_READY with a receiver's inv_2 and 20 fF.
+     - The wake bench prints ready_low_mv, and the project row wake_ready_undershoot holds it above -100 mV.
+     - Made. The lowest LO_READY was -42.8 mV, at ss_cold and ss_cold_lowrc.

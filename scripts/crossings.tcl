@@ -3,7 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
 set benches [expr {$argc ? $argv : {loop quad gain pd tune wake model}}]
-set parallel 4
+set parallel 7
 
 # Crossings of the specified range that the locked corners leave out
 # Each row is name, process, supply, temperature and passives (res and cap).

@@ -114,8 +114,8 @@ def plot_compression():
     axes.plot([row["input_dbm"] for row in rows], [row["conversion_db"] for row in rows], "-o", markersize=3)
     if "p1db_dbm" in figures:
         axes.axvline(figures["p1db_dbm"], color="0.5", linestyle="--")
-        axes.annotate(f"P1dB {figures['p1db_dbm']:.1f} dBm", (figures["p1db_dbm"], rows[0]["conversion_db"] - 0.5),
-                      fontsize=8, ha="right")
+        axes.annotate(f"P1dB {figures['p1db_dbm']:.1f} dBm", (figures["p1db_dbm"] + 0.5, rows[0]["conversion_db"] - 3.0),
+                      fontsize=8, ha="left")
     axes.set_xlabel("RF input power (dBm)")
     axes.set_ylabel("conversion gain (dB)")
     axes.set_title("Conversion gain against input power at tt, from the model", fontsize=9)
@@ -136,7 +136,7 @@ def plot_wake():
         lo.plot(time, data[name], label=label, linewidth=0.6)
     lo.set_ylabel("driver output (V)")
     lo.set_xlabel("time (ns)")
-    lo.set_xlim(110, 260)
+    lo.set_xlim(110, 340)
     lo.legend(loc="center left", fontsize=8)
     save(figure, "datasheet_wake.png")
 
@@ -147,6 +147,7 @@ SOURCES = {
     "seq": "RTL in Icarus",
     "flow": "routed sequencer",
     "loop": "schematic stage, extracted wire load",
+    "model_agreement": "model against the schematic tank with extracted lo_core",
 }
 
 
@@ -187,7 +188,7 @@ def print_table(path=None):
         else:
             cells = ["not measured", "", "", ""]
         bench = spec["figure"].split(".")[0]
-        source = SOURCES.get(bench, "schematic blocks, extracted lo_core") + f" ({bench} bench)"
+        source = SOURCES.get(name, SOURCES.get(bench, "schematic blocks, extracted lo_core")) + f" ({bench} bench)"
         print(f"| {spec.get('about', name)} | {limit} | " + " | ".join(cells)
               + f" | {spec.get('unit', '')} | {source} |")
 

@@ -1,0 +1,119 @@
+# HOHLO datasheet
+
+HOHLO gives you a quadrature LO at 2.400 to 2.480 GHz and two passive I/Q down-conversion quads for a duty-cycled IEEE 802.15.4 receiver on SKY130. An NMOS LC VCO runs at twice the LO, a CML buffer feeds a divide-by-two, four self-biased LO drivers switch the two NMOS quads, and a sequencer on CLK32 wakes the macro from power-down. You release PD, and LO_READY rises 189 ns later with I and Q at full swing and in quadrature.
+
+![Wake-up at tt](datasheet_wake.png)
+
+## Pins
+
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | Supply of every block. PD must be high while VDD ramps. |
+| VSS | supply | 0 V | Ground and substrate |
+| PD | input | VSS or VDD, asynchronous | Power-down, active high. High clears the sequencer at once and turns every header off. |
+| CLK32 | input | 32 MHz, VSS to VDD | Sequencer clock. It may run in power-down, where the sequencer gates it at its root. |
+| IBIAS | input | 100 uA into the pin | Bias current, from a source that keeps working with the pin 400 mV below VDD. The pin opens in power-down. |
+| VCTRL | input | 0.2 to 1.6 V | Tuning voltage of the VCO varactors, from a source of 1 kohm or less |
+| BAND0, BAND1, BAND2 | input | VSS or VDD, static | Band code of the VCO's capacitor bank, set before PD falls |
+| RFP, RFN | input | differential RF, 0 V DC | RF input at the quads, DC-coupled to the switches. The benches drive it from 50 ohm per side through 1 nH. |
+| IP, IN, QP, QN | output | differential IF | I and Q outputs with 1 pF on-chip hold capacitors, into 1 kohm loads |
+| LO_READY | output | VSS to VDD | High once I and Q are at full swing and in quadrature. A buf_2 drives it, and the benches load it with an inv_2 and 20 fF. |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Process | ss to ff, with poly resistors and MIM capacitors each at either end of their spread |
+| IBIAS | 100 uA, with at least 400 mV from the pin to VDD |
+| CLK32 | 32 MHz, 100 ps edges |
+| PD during power-up | High while VDD ramps |
+
+Keep PD high while VDD ramps. The sequencer has no reset other than PD, so flops that power up with PD low can start anywhere. The output gating keeps LO_READY low unless VCO_EN is high, but the other outputs follow the first gated CLK32 edge only.
+
+## Wake-up
+
+The sequencer steps the blocks on after PD falls. Each step is counted in CLK32 cycles, so its time depends on the phase of PD against CLK32. The worst case is PD falling just after a rising edge of CLK32.
+
+| Step | Action | Worst time after PD falls |
+|---|---|---|
+| Synchronize PD | Two flops behind the clock gate | 62.5 ns |
+| BIAS_EN | Bias header on, mirror and VB start | 62.5 ns |
+| VCO_EN | VCO, buffer, divider and driver headers on, divider held in reset | 93.8 ns |
+| DIV_RST low | Divider starts, driver coupling settles | 156.3 ns |
+| LO_READY | Raised | 187.5 ns |
+
+Raise PD at any time to stop. Every enable and LO_READY fall together, and the macro draws leakage only.
+
+## Tuning and band code
+
+You choose the band code for each part. Code 0 gives the highest frequency, and each high bit adds capacitance to the tank. One code covers the whole band from VCTRL = 0.2 V to 1.6 V at every corner. Note that the code that does so differs between parts, so your synthesizer or calibration must find it, for example by counting the LO at VCTRL = 0.9 V for codes 0 and 7 and interpolating in 1/f^2 as the tuning bench does.
+
+![Tuning map at tt](datasheet_tuning.png)
+
+The lines are the Python model at tt for the eight codes, and the dots are the transistor tank runs of the tuning and model benches at the same corner (schematic tank, extracted lo_core). The grey band is 2.400 to 2.480 GHz.
+
+## Performance
+
+The table gives every row of the specification and the project's own rows, from the last whole sign-off run, `signoff run signoff/hohlo.toml` through `.ci/run` in a clean clone. Min and max are taken over the five corners, tt is the typical corner, and the mismatch row gives the worst of 30 fixed-seed samples at ss_cold and at ss_cold_lowrc. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_lowrc (ss, 1.62 V, -20 C, low R and C) and ff_hot_low (ff, 1.62 V, 85 C, low R and C). A row that names fewer corners gives only those.
+
+The source column says where each figure comes from. "Schematic blocks, extracted lo_core" means that the bias block, headers, VCO, coil and buffer are simulated as schematics and lo_core as its capacitance-only extraction. The model rows come from the Python model, whose parameters come from block simulations at the same corner. The sequencer rows come from RTL simulation in Icarus and from the routed sequencer.
+
+| Row | Limit | Min | Typ (tt) | Max | Worst of 30 samples | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Divided LO at Vctrl = 0.2 V, in the band code chosen to cover 2.400 to 2.480 GHz | max 2.4 | 2.269 | 2.278 | 2.348 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| Divided LO at Vctrl = 1.6 V, in the same band code | min 2.48 | 2.519 | 2.519 | 2.53 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| PD low to LO_READY, worst phase of PD against CLK32 | max 250 | 188.6 | 188.6 | 188.7 |  | ns | schematic blocks, extracted lo_core (wake bench) |
+| Smallest swing of I, Ib, Q and Qb at the LO driver outputs at LO_READY, as a share of VDD | min 90 | 95.25 | 99.98 | 99.98 |  | % | schematic blocks, extracted lo_core (wake bench) |
+| Quadrature error of the LO at LO_READY | max 10 | 0.03425 | 0.07018 | 0.1382 |  | deg | schematic blocks, extracted lo_core (wake bench) |
+| PD low until LO_READY is high and I and Q are at full swing and within 10 degrees of quadrature, typical corner | max 250 | 188.6 | 188.6 | 188.6 |  | ns | schematic blocks, extracted lo_core (wake bench) |
+| Quadrature error of the LO at the quads | max 3 | 0.03478 | 0.06484 | 0.1383 |  | deg | schematic blocks, extracted lo_core (quad bench) |
+| Quadrature error with no trim, every mismatch sample at 1.62 V, slow, -20 C | max 5 |  |  |  | 2.244 | deg | schematic blocks, extracted lo_core (quad bench) |
+| Differential RF at the quads to differential IF, the lower of I and Q | min -6 | -3.933 | -3.702 | -3.605 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Magnitude of the I/Q conversion-gain difference | max 0.5 | 0.01084 | 0.0416 | 0.06137 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Active supply current after LO_READY, bench current excluded | max 16 | 10.21 | 10.21 | 10.21 |  | mA | schematic blocks, extracted lo_core (wake bench) |
+| Current into VDD and IBIAS with PD high and CLK32 running, logic included as transistors | max 5 | 0.3774 |  | 0.3774 |  | uA | schematic blocks, extracted lo_core (pd bench) |
+| Smallest loop phase margin of the LO drivers' self-biased input stages | min 60 | 79.98 | 94.05 | 98.52 |  | deg | schematic stage, extracted wire load (loop bench) |
+| Model against transistors, divided LO at Vctrl = 0.9 V | max 1 | 0.1133 | 0.1443 | 0.1514 |  | % | model against the schematic tank with extracted lo_core (model bench) |
+| Failed checks of the self-checking sequencer bench | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
+| Outputs unknown after reset | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
+| Worst setup slack of the routed sequencer, slow and fast | min 0 | 1.986 | 1.986 | 1.986 |  |  | routed sequencer (flow bench) |
+| Worst hold slack of the routed sequencer, slow and fast | min 0 | 0.1971 | 0.1971 | 0.1971 |  |  | routed sequencer (flow bench) |
+| Detailed-routing violations of the routed sequencer | max 0 | 0 | 0 | 0 |  |  | routed sequencer (flow bench) |
+| Input 1 dB compression point, from the model | min -6 | 7.414 | 7.414 | 7.414 |  | dBm | model (model bench) |
+| LO leakage at the RF port into 50 ohm, extracted core | max -50 | -59.69 | -58.66 | -58.26 |  | dBm | schematic blocks, extracted lo_core (leak bench) |
+| At LO_READY the tank is at 90% of its final amplitude and the LO is half the VCO frequency within 0.5%, so a divider running free is not taken for an LO | min 1 | 1 | 1 | 1 |  |  | schematic blocks, extracted lo_core (wake bench) |
+| LO at LO_READY with the band code that the wake bench picks at VCTRL = 0.9 V, so the wake figures are taken inside the 802.15.4 band | min 2.4 to max 2.48 | 2.43 | 2.436 | 2.46 |  | GHz | schematic blocks, extracted lo_core (wake bench) |
+| Highest gated rail over the 2 ns before PD falls, so no header is partly on in power-down | min -50 to max 50 | 8.775e-05 | 0.0001392 | 0.001162 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| VCO tail current when DIV_RST falls, as a share of its final value | min 95 to max 105 | 99.83 | 100.8 | 100.8 |  | % | schematic blocks, extracted lo_core (wake bench) |
+| VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.865 | 6.723 | 10.92 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 0.8597 | 1.107 | 1.121 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.309 | 1.547 | 1.55 |  | V | schematic blocks, extracted lo_core (wake bench) |
+| Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.82 | -37.66 | -25.01 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Highest quad gate over the quad bench, divider release included, at ss, 1.98 V, -20 C, the crossing where the gates once reached 2.17 V | max 1.98 | 1.809 |  | 1.809 |  | V | schematic blocks, extracted lo_core (quad bench) |
+| VDD minus the IBIAS pin voltage while awake, the room left for a cascoded PMOS bench source with two saturation voltages of about 0.2 V | min 400 | 619.8 | 809.5 | 999.3 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.324 | 1.489 | 1.598 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Episodes of LO_READY high with VCO_EN low after power-ups from random register states, with PD high and with PD low | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
+
+The table was printed by `python3 scripts/plot_datasheet.py table` from that run's `spec/values.csv`.
+
+![Compression at tt](datasheet_compression.png)
+
+Input P1dB comes from the model alone. It takes the switches' channel conduction into account but not the junctions of the switch pins, so its high-power end is optimistic.
+
+## Mismatch
+
+The quadrature error was also run with 300 fixed-seed samples at ss_cold and ss_cold_lowrc (`make quad-mismatch`, on the schematic of the LO chain). The sigma was 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc, with worst samples of 2.03 and 2.12 degrees. It runs the schematic of lo_core, so it does not see the drawn core's wiring.
+
+## Limits of this datasheet
+
+- The VCO start-up kick in the benches is a seeded random current sized from a .noise run of the tank. Its size is an estimate.
+- RSTI, the divider's reset net, rides above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. A `signoff sim` wake run at ss, 1.98 V, -20 C gave 2.07 V. No row holds it.
+- The coil is a lumped model with a Q of 10 at 5 GHz. Your own coil changes the tuning map, so the band code must be found on the part.
+
+## Layout
+
+lo_core (the divider, the four drivers and both quads) is drawn. The I and Q halves mirror each other about the divider, and each driver runs the same length of wire to its quad. The coil is a lumped model outside the drawn core, and the bias block, headers, VCO and buffer are simulated as schematics.
+
+![lo_core layout](lo_core_layout.png)

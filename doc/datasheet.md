@@ -104,12 +104,12 @@ Input P1dB comes from the model alone. It takes the switches' channel conduction
 
 ## Mismatch
 
-The quadrature error was also run with 300 fixed-seed samples at ss_cold and ss_cold_lowrc (`make quad-mismatch`, on the schematic of the LO chain). The sigma was 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc, with worst samples of 2.03 and 2.12 degrees. It runs the schematic of lo_core, so it does not see the drawn core's wiring.
+The quadrature error was also run with 300 fixed-seed samples at ss_cold and ss_cold_lowrc (`make quad-mismatch`, on the schematic of the LO chain). The sigma was 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc, with worst samples of 2.03 and 2.12 degrees. The 30-sample row in the table runs the extracted core instead.
 
 ## Limits of this datasheet
 
 - The VCO start-up kick in the benches is a seeded random current sized from a .noise run of the tank. Its size is an estimate.
-- RSTI, the divider's reset net, rides above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. A `signoff sim` wake run at ss, 1.98 V, -20 C gave 2.07 V. No row holds it.
+- RSTI, the divider's reset net, rides above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. A `signoff sim` wake run at ss, 1.98 V, -20 C, made before the last change to the latch wiring, gave 2.07 V. No row holds it.
 - The coil is a lumped model with a Q of 10 at 5 GHz. Your own coil changes the tuning map, so the band code must be found on the part.
 
 ## Layout

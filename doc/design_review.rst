@@ -166,7 +166,7 @@ runs that each row names.
      - RSTI reaches 2.35 V at VCO_EN at ff_hot.
      - RSTI is driven by a buf_4. The turn-on overshoot is gone, and a clock ripple of about 35 mV over VDD remains while DIV_RST is high.
      - The wake bench prints rsti_peak_v. No row holds it.
-     - Made. RSTI peaks at 2.07 V in a ``signoff sim`` wake run at ss_cold with VDD at 1.98 V, made before the latch wiring change, a ripple while DIV_RST is high. No row holds it.
+     - Not made in full. In the crossings record RSTI peaks at 2.072 V at ss_cold_high, 2.052 V at ff_cold_high and 2.046 V at ff_hot_highrc, a ripple while DIV_RST is high. No row holds it, and it stands in the pending list.
    * - L7
      - The VCO header drops 43 mV at ss_cold.
      - The VCO header has three units.

@@ -109,7 +109,7 @@ The quadrature error was also run with 300 fixed-seed samples at ss_cold and ss_
 ## Limits of this datasheet
 
 - The VCO start-up kick in the benches is a seeded random current sized from a .noise run of the tank. Its size is an estimate.
-- RSTI, the divider's reset net, rides above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. A `signoff sim` wake run at ss, 1.98 V, -20 C, made before the last change to the latch wiring, gave 2.07 V. No row holds it.
+- RSTI, the divider's reset net, rides above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. It peaked at 2.072 V at ss, 1.98 V, -20 C with high R and C in the crossings record (`doc/crossings.md`), above the 1.98 V device maximum. It is not mended yet.
 - The coil is a lumped model with a Q of 10 at 5 GHz. Your own coil changes the tuning map, so the band code must be found on the part.
 
 ## Layout

@@ -13,7 +13,7 @@
 - Quadrature spread came mostly from the driver input stage. In 32-sample runs at ss_cold with mismatch switched off one block at a time (a local MC_MM_SWITCH in the block's subcircuit), the first sized design had an RMS skew of 1.0 degree, of which the input stage gave about 0.73 degree, the divider 0.59 and the buffer almost nothing. Its PMOS is now four times larger, and the divider pairs are short for speed. In 300 samples (`make quad-mismatch`, schematic) the sigma is 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc.
 - The IBIAS series switch dropped 236 mV at ss_cold. It now sits between the diode's drain and gate, so it carries only gate charge. In the crossings run the pin has 601 mV of headroom at its worst (ss_hot_low) and 620 mV at ss_cold.
 - The quad gates overshot after divider release. The reset pulled one latch output low, so each driver input stored the reset offset on its coupling capacitor and the LO started with a skewed duty cycle, which pumped the gate couplings. In the crossings run GQ reached 2.17 V at ss_cold_high (ss, 1.98 V, -20 C). The reset device now shorts the two latch outputs, so the driver inputs settle at the running common mode, and the drivers' outputs sit at their trip point in reset. In a `signoff sim` wake run at ss_cold_high the highest gate is now 1.80 V.
-- RSTI rides about 35 mV above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. At 1.98 V it peaks at 2.04 V (wake run at ss_cold_high). The turn-on overshoot to 2.35 V that the first landing showed is gone, and a buf_4 holds the net. The residual ripple was not mended further.
+- RSTI rides about 35 mV above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. At 1.98 V it peaks at 2.04 V (wake run at ss_cold_high). The turn-on overshoot to 2.35 V that the first landing showed is gone, and a buf_4 holds the net. The residual ripple was not mended further. The crossings run of the final design (`make crossings`) gave 2.072 V at ss_cold_high, 2.052 V at ff_cold_high and 2.046 V at ff_hot_highrc, so the net is still above the 1.98 V device maximum at the high supply. It stands in `signoff/pending`.
 - The VCO header dropped 43 mV at ss_cold. It now has three units.
 - A planted fault that swaps the Q drivers' divider phases first crashed the quadrature measurement instead of failing its row. With Q leading, the falling Q edge of the last I cycle lies after the end of the run, and the measurement stopped on the missing edge. It now drops such a last cycle, and the planted fault reads 179.9 degrees on the extracted core at tt.
 - The LO leakage stretch row went from -62 dBm on the first landing's schematic to -47.4 dBm at ss_cold_lowrc on the extracted core, while the schematic gave -109 dBm there. In an extracted leak run at tt the LO at the RF port was 0.83 mV in common mode and 0.008 mV in difference. The quad gate bars couple unequally into the RF straps (36 aF more from GIB than from GI on RFP, 13 aF on RFN), but that is far too little to explain it. The quad gates were 7 degrees from antiphase, and the skew came from the divider. Both ends of every latch row, with their shorted dummies, were on QN, so IN and QN carried nearly four times the junction area of IP and QP and swung 282 mV against 304 mV. The hold row now puts its outer strips on QP, so each output carries 9.29 um2 of junction. In `signoff sim` leak runs on the extracted core this gave -58.7 dBm at tt, -58.4 dBm at ss_cold and ff_hot, -58.3 dBm at ss_cold_lowrc and -59.7 dBm at ff_hot_low, with a conversion gain of -3.77 dB and an I/Q mismatch of 0.06 dB at ss_cold_lowrc. The longer route to the far driver still adds 4.7 fF to IN and QN and leaves the gates 1.8 degrees from antiphase.

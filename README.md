@@ -67,7 +67,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ff_
 
 The band code that the tuning bench chose was 3, 1, 5, 5 and 5 at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_low, and the wake bench picked 4, 2, 6, 7 and 6 at VCTRL = 0.9 V. input_p1db and lo_leakage are stretch rows. Both are met.
 
-Four planted faults are listed as `[[fault]]` entries, and each was caught in the same run: the Q driver phases swapped in the schematic and the layout (quadrature, 179.9 degrees), the fixed tank capacitors drawn one size too large (tuning_high_edge at ss_cold), BIAS_EN and the count released from the first synchronizer flop (sequencer_checks), and a missing tie via in the layout (LVS of lo_core).
+Four planted faults are listed as `[[fault]]` entries, and each was caught in the same run: the Q driver phases swapped in the schematic and the layout (quadrature, 179.93 to 179.99 degrees), the fixed tank capacitors drawn one size too large (tuning_high_edge, 2.405 GHz at ss_cold), BIAS_EN and the count released from the first synchronizer flop (sequencer_checks, 12157 failures), and a missing tie via in the layout (LVS of lo_core).
 
 `signoff/pending` lists what is not met or not done. The datasheet gives every row with its minimum, typical and maximum and the main curves. `doc/design_review.rst` lists every review finding with the run that covers it, and `doc/design_notes.md` keeps each design failure with its cause and fix. Outside CI, `make crossings` runs each block's bench at seven more crossings of the range, `make divider-sweep` sweeps the divider input from 4.0 to 6.5 GHz, and `make quad-mismatch` runs 300 samples. Their records are in `doc/crossings.md`, `doc/divider_sweep.md` and `doc/quad_mismatch.md`. The crossings run of the final design met every row at all seven crossings. It showed the divider reset net RSTI at up to 2.072 V at ss_cold_high, above the 1.98 V device maximum, which no row holds yet and which stands in `signoff/pending`.
 

@@ -96,7 +96,7 @@ The source column says where each figure comes from. "Schematic blocks, extracte
 | Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.324 | 1.489 | 1.598 |  | V | schematic blocks, extracted lo_core (tune bench) |
 | Episodes of LO_READY high with VCO_EN low after power-ups from random register states, with PD high and with PD low | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 
-The table was printed by `python3 scripts/plot_datasheet.py table` from that run's `spec/values.csv`.
+The table was printed by `python3 scripts/plot_datasheet.py table` from that run's `spec/values.csv`. The same script, run without an argument, made the wake-up, tuning and compression plots from that run's wake waveform at tt and the model's tuning map and compression sweep at tt, and each PNG names the script in a comment. The layout plot comes from `scripts/plot_layout.py`.
 
 ![Compression at tt](datasheet_compression.png)
 

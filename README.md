@@ -71,7 +71,7 @@ Four planted faults are listed as `[[fault]]` entries, and each was caught in th
 
 `signoff/pending` lists what is not met or not done. The datasheet gives every row with its minimum, typical and maximum and the main curves. `doc/design_review.rst` lists every review finding with the run that covers it, and `doc/design_notes.md` keeps each design failure with its cause and fix. Outside CI, `make crossings` runs each block's bench at seven more crossings of the range, `make divider-sweep` sweeps the divider input from 4.0 to 6.5 GHz, and `make quad-mismatch` runs 300 samples. Their records are in `doc/crossings.md`, `doc/divider_sweep.md` and `doc/quad_mismatch.md`. The crossings run of the final design met every row at all seven crossings. It showed the divider reset net RSTI at up to 2.072 V at ss_cold_high, above the 1.98 V device maximum, which no row holds yet and which stands in `signoff/pending`.
 
-`.ci/run` took 38.6 minutes on 8 cores in a clean clone with an empty HOME and nothing else running: 23.2 minutes for the spec check of signoff/hohlo.toml, 14.6 minutes for its planted faults and under a minute for signoff/lo_core.toml. That is over the 30 minutes that CI aims at, and it stands in `signoff/pending`. The planted tank-capacitor fault alone takes about 14 minutes, because signoff reruns the tuning bench at all five corners two at a time.
+`.ci/run` took 35.0 minutes on 8 cores in a clean clone with an empty HOME and nothing else running: 20.6 minutes for the spec check of signoff/hohlo.toml, 13.7 minutes for its planted faults and under a minute for signoff/lo_core.toml. An earlier clean-clone run of the same circuits took 38.6 minutes and gave the same figures. That is over the 30 minutes that CI aims at, and it stands in `signoff/pending`. The planted tank-capacitor fault alone takes about 13 minutes, because signoff reruns the tuning bench at all five corners two at a time.
 
 ## Use
 

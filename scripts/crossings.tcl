@@ -47,8 +47,8 @@ puts "crossings: wrote [expr {[llength $crossings] / 5}] configurations in $out"
 proc start {name bench config} {
     set log [file join $::out $bench.$name.log]
     puts "crossings: $bench at $name, log in $log"
-    return [exec sh -c {signoff sim "$1" "$2" --corner "$3" --samples 0 > "$4" 2>&1; echo $? > "$4.rc"} \
-        sh $config $bench $name $log &]
+    exec sh -c {signoff sim "$1" "$2" --corner "$3" --samples 0 > "$4" 2>&1; echo $? > "$4.rc"} \
+        sh $config $bench $name $log &
 }
 
 # Run the jobs, a few at a time
@@ -58,11 +58,12 @@ while {[llength $jobs] || [llength $running]} {
     while {[llength $running] < $parallel && [llength $jobs]} {
         set jobs [lassign $jobs name bench config]
         file delete [file join $out $bench.$name.log.rc]
-        lappend running [list [start $name $bench $config] $name $bench]
+        start $name $bench $config
+        lappend running [list $name $bench]
     }
     after 5000
     set running [lmap job $running {
-        lassign $job pid name bench
+        lassign $job name bench
         expr {[file exists [file join $out $bench.$name.log.rc]] ? [continue] : $job}
     }]
 }

@@ -161,22 +161,32 @@ def read_rows(paths=("signoff/hohlo.limits.toml", "signoff/hohlo.toml")):
     return rows
 
 
-# Print the datasheet's table of rows from a run's values
-# Mismatch samples count apart from the corners, as the worst sample.
-def print_table(path=None):
-    rows = read_rows()
+# Read a run's values, grouped by row
+def read_values(path=None):
     values = {}
     with open(path or os.path.join(RUN, "values.csv")) as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
+    return values
+
+
+# Give a row's limits as text
+def limit_text(spec):
+    return " to ".join(f"{key} {spec[key]:g}" for key in ("min", "max") if key in spec)
+
+
+# Print the datasheet's table of rows from a run's values
+# Mismatch samples count apart from the corners, as the worst sample.
+def print_table(path=None):
+    rows = read_rows()
+    values = read_values(path)
     print("| Row | Limit | Min | Typ (tt) | Max | Worst of 30 samples | Unit | Source |")
     print("|---|---|---|---|---|---|---|---|")
     for name, spec in rows.items():
         records = values.get(name, [])
         corners = [r for r in records if "sample" not in r["where"]]
         samples = [float(r["value"]) for r in records if "sample" in r["where"]]
-        limit = " to ".join(
-            f"{word} {spec[key]:g}" for key, word in (("min", "min"), ("max", "max")) if key in spec)
+        limit = limit_text(spec)
         numbers = [float(r["value"]) for r in corners]
         typical = [float(r["value"]) for r in corners if r["where"] == "tt"]
         if samples:
@@ -196,16 +206,12 @@ def print_table(path=None):
 # Print the README's table of rows at each corner
 def print_corner_table(path=None):
     corners = ["tt", "ss_cold", "ff_hot", "ss_cold_lowrc", "ff_hot_low"]
-    values = {}
-    with open(path or os.path.join(RUN, "values.csv")) as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], []).append(record)
+    values = read_values(path)
     print("| Row | Limit | " + " | ".join(corners) + " |")
     print("|---|---|" + "---|" * len(corners))
     for name, spec in read_rows().items():
         records = values.get(name, [])
-        limit = " to ".join(
-            f"{word} {spec[key]:g}" for key, word in (("min", "min"), ("max", "max")) if key in spec)
+        limit = limit_text(spec)
         cells = []
         for corner in corners:
             found = [float(r["value"]) for r in records

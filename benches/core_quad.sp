@@ -6,10 +6,14 @@ vdd vddd 0 {vdd}
 
 * Clock from the buffer, 4.88 GHz through its 650 ohm loads
 * The common mode follows VDD down by the load drop, about 1.3 V at tt.
-vckp ckp_source 0 sin({vdd - 0.5} 0.3 4.88e9)
-vckn ckn_source 0 sin({vdd - 0.5} -0.3 4.88e9)
+* Each side's 0.3 V gives about 0.18 V at CKP at tt, two thirds of what the
+* buffer gives with the LO bench drive, so the core is judged with a softer clock.
+.param ck_drive_diff=0.6
+vckp ckp_source 0 sin({vdd - 0.5} {ck_drive_diff / 2} 4.88e9)
+vckn ckn_source 0 sin({vdd - 0.5} {-ck_drive_diff / 2} 4.88e9)
 rckp ckp_source ckp 650
 rckn ckn_source ckn 650
+.meas tran ck_drive_diff_v param='ck_drive_diff'
 
 * Clock switch bias from an lvt replica diode
 ivck vddd vck 60u
@@ -39,13 +43,15 @@ xdut vddd 0 ckp ckn rst rstb vck vb rfp rfn ip in qp qn lo_core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.gi) v(xdut.gib) v(xdut.gq) v(xdut.gqb) v(vb)
-tran 2p 45n 0 4p
+save v(xdut.gi) v(xdut.gib) v(xdut.gq) v(xdut.gqb) v(vb) v(rst)
+* Steps of at most 8 ps, 25 to the clock period, as in the quadrature bench
+tran 2p 45n 0 8p
 let gi = v(xdut.gi)
 let gib = v(xdut.gib)
 let gq = v(xdut.gq)
 let gqb = v(xdut.gqb)
 let vb = v(vb)
-wrdata quad.dat gi gib gq gqb vb
+let rsti = v(rst)
+wrdata quad.dat gi gib gq gqb vb rsti
 .endc
 .end

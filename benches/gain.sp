@@ -12,7 +12,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn)
-tran 2p 160n 0 4p
+* Steps of at most 8 ps, 25 to the clock period, gave the gains of 4 ps steps
+* within 0.01 dB at ss_cold, in half the time
+tran 2p 160n 0 8p
 let rfp = v(rfp)
 let rfn = v(rfn)
 let ip = v(ip)

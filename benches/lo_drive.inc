@@ -14,10 +14,13 @@ vdiv_rst div_rst_source 0 pwl(0 0 25n 0 25.1n {vdd} 40n {vdd} 40.1n 0)
 rdiv_rst div_rst_source div_rst 100
 
 * Drive the buffer at 4.88 GHz around the VCO rail
-vtp tp_source vddv sin(0 0.45 4.88e9)
-vtn tn_source vddv sin(0 -0.45 4.88e9)
+* The differential peak is the smallest that the tank gives at its chosen codes.
+.param lo_drive_diff=0.5
+vtp tp_source vddv sin(0 {lo_drive_diff / 2} 4.88e9)
+vtn tn_source vddv sin(0 {-lo_drive_diff / 2} 4.88e9)
 rtp tp_source tp 150
 rtn tn_source tn 150
+.meas tran lo_drive_diff_v param='lo_drive_diff'
 
 * RF ports from the EMF nodes, IF loads
 xrfp rfp_emf rfp bench_rf_port

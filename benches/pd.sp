@@ -44,7 +44,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd) i(vibias) i(vseq)
-tran 20p 200n 0 100p
+* Leakage is steady from the second CLK32 period on
+tran 20p 126n 0 100p
 let idd = -i(vdd)
 let ibias = i(vibias)
 let iseq = -i(vseq)

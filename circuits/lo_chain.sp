@@ -11,8 +11,15 @@ XE1 BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
 XE2 BIAS_ENB VSS VSS VDD VDD BIAS_ENI sky130_fd_sc_hd__inv_2
 XE3 VCO_EN VSS VSS VDD VDD VCO_ENB sky130_fd_sc_hd__inv_8
 XE4 VCO_ENB VSS VSS VDD VDD VCO_ENI sky130_fd_sc_hd__inv_2
-XE5 DIV_RST VSS VSS VDD VDD RSTI sky130_fd_sc_hd__buf_4 $ stiff against the clock ripple that couples into RSTI through the reset devices
-XE6 DIV_RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_2 $ reset level for the complementary drivers
+
+* Drive the divider reset from the divider rail
+* The reset devices couple the running clock and the rail's own rise into
+* RSTI, which rode 90 mV above VDD when driven from it. Driven from VDDD it
+* sits a header drop below VDD, and the capacitor holds the ripple and the
+* driver's release kick inside that drop.
+XE5 DIV_RST VSS VSS VDDD VDDD RSTI sky130_fd_sc_hd__buf_4 $ stiff against the clock ripple that couples into RSTI through the reset devices
+XE6 DIV_RST VSS VSS VDDD VDDD RSTB sky130_fd_sc_hd__inv_2 $ reset level for the complementary drivers
+XCR RSTI VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, a few times the reset gates, edges stay near 0.5 ns
 
 * Gate the bias, VCO and divider domains
 XHB VDD VDDB BIAS_ENB VSS header units=1

@@ -640,6 +640,80 @@ proc lo::highest {times data names start stop} {
     list $peak $where
 }
 
+# Share of a window during which every column lies above a reference
+# The columns and the reference share one time grid. Each is taken as linear
+# between samples, so the share is exact for piecewise-linear signals.
+proc lo::share_above {times columns reference start stop} {
+    if {![llength $columns]} {
+        fail "no columns to compare with the reference"
+    }
+    set differences {}
+    foreach values $columns {
+        if {[llength $values] != [llength $times] || [llength $reference] != [llength $times]} {
+            fail "[llength $times] times, [llength $values] values and\
+                  [llength $reference] reference values"
+        }
+        lassign [window $times [difference $values $reference] $start $stop] windowTimes windowValues
+        lappend differences $windowValues
+    }
+
+    # Add up the intervals where all are above
+    set total 0.0
+    for {set k 0} {$k < [llength $windowTimes] - 1} {incr k} {
+        set low 0.0
+        set high 1.0
+        foreach values $differences {
+            set v0 [lindex $values $k]
+            set v1 [lindex $values $k+1]
+            if {$v0 > 0 && $v1 > 0} {
+                continue
+            }
+            if {$v0 <= 0 && $v1 <= 0} {
+                set high 0.0
+                break
+            }
+            set crossing [expr {$v0 / ($v0 - $v1)}]
+            if {$v0 > 0} {
+                set high [expr {min($high, $crossing)}]
+            } else {
+                set low [expr {max($low, $crossing)}]
+            }
+        }
+        if {$high > $low} {
+            set total [expr {$total + ($high - $low)
+                * ([lindex $windowTimes $k+1] - [lindex $windowTimes $k])}]
+        }
+    }
+    expr {$total / ($stop - $start)}
+}
+
+# Largest overlap above a reference among pairs of columns
+# Returns the share of the window and the pair that has it, the first pair
+# where two are equal.
+proc lo::largest_overlap {times data reference pairs start stop} {
+    if {![llength $pairs]} {
+        fail "no pairs of columns to overlap"
+    }
+    set largest {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            fail "'$pair' is not a pair of columns"
+        }
+        foreach name $pair {
+            if {![dict exists $data $name]} {
+                fail "no column $name to overlap"
+            }
+        }
+        set share [share_above $times [lmap name $pair {dict get $data $name}] \
+            $reference $start $stop]
+        if {$largest eq "" || $share > $largest} {
+            set largest $share
+            set where $pair
+        }
+    }
+    list $largest $where
+}
+
 # Smallest peak-to-peak swing of several columns over a window
 # Returns the swing and the name of the column that has it.
 proc lo::smallest_swing {times data names start stop} {
@@ -716,6 +790,27 @@ proc lo::spice_number {text} {
         set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
     }
     return $value
+}
+
+# Read a number that a deck sets with .param
+# The parameter must be set exactly once, to a plain number.
+proc lo::deck_param {path name} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.param\\s+[string tolower $name]\\s*=\\s*(.*\\S)\\s*\$" [string tolower $line] -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        fail "$path sets $name [llength $values] times, once expected"
+    }
+    spice_number [lindex $values 0]
 }
 
 # Total wiring capacitance on nets of one subcircuit

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lo.tcl]
 lo::run {
     # Read the run
     set vdd [lo::environment SIGNOFF_VDD]
-    set data [lo::read_data [lo::data_file quad.dat] time {gi gib gq gqb vb}]
+    set data [lo::read_data [lo::data_file quad.dat] time {gi gib gq gqb vb rsti}]
     set time [dict get $data time]
 
     # Split the LO into cycles
@@ -45,6 +45,23 @@ lo::run {
         - [lo::average $time [dict get $data vb] $start $stop]}]
     lo::figure gate_dc_minus_vb_mv [expr {$offset * 1e3}]
 
-    # Find the highest quad gate over the whole run, divider release included
-    lo::figure gate_peak_v [lindex [lo::highest $time $data {gi gib gq gqb} [lindex $time 0] [lindex $time end]] 0]
+    # Measure each gate's time above VB over the same cycles
+    set vb [dict get $data vb]
+    foreach gate {gi gib gq gqb} {
+        set share [lo::share_above $time [list [dict get $data $gate]] $vb $start $stop]
+        lo::figure duty_${gate}_pct [expr {100.0 * $share}]
+    }
+
+    # Measure the overlaps, the larger of I with Ib and Q with Qb, and the
+    # largest of each phase with the next (I with Q, Q with Ib, Ib with Qb, Qb with I)
+    lassign [lo::largest_overlap $time $data $vb {{gi gib} {gq gqb}} $start $stop] share
+    lo::figure overlap_iib_pct [expr {100.0 * $share}]
+    lassign [lo::largest_overlap $time $data $vb {{gi gq} {gq gib} {gib gqb} {gqb gi}} $start $stop] share
+    lo::figure overlap_iq_pct [expr {100.0 * $share}]
+
+    # Find the highest quad gate and reset net over the whole run, divider release included
+    set first [lindex $time 0]
+    set last [lindex $time end]
+    lo::figure gate_peak_v [lindex [lo::highest $time $data {gi gib gq gqb} $first $last] 0]
+    lo::figure rsti_peak_v [lindex [lo::highest $time $data {rsti} $first $last] 0]
 }

@@ -7,10 +7,11 @@ set frequencies {4.0 4.25 4.5 4.75 5.0 5.25 5.5 5.75 6.0 6.25 6.5}
 set ratioTolerance 0.001
 set swingShare 0.9
 set drivers {li lib lq lqb}
+set drive [lo::deck_param [file join $root benches lo_drive.inc] lo_drive_diff]
 
 # Write one sweep deck
 # The drive, enables and loads are those of the lo_drive bench include, with
-# the buffer input frequency set per run.
+# the buffer input frequency set per run and the drive read from it.
 proc write_deck {path frequency} {
     set vdd $::env(SIGNOFF_VDD)
     set channel [open $path w]
@@ -19,7 +20,8 @@ proc write_deck {path frequency} {
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
     puts $channel ".include [file join $::root benches fixtures.inc]"
     puts $channel [lo::hierarchy_text [file join $::root circuits lo_chain.sp]]
-    puts $channel [string map [list @VDD@ $vdd @FREQUENCY@ ${frequency}e9] {
+    set side [expr {$::drive / 2.0}]
+    puts $channel [string map [list @VDD@ $vdd @FREQUENCY@ ${frequency}e9 @SIDE@ $side] {
 * Supplies and bias current
 vdd vdd 0 @VDD@
 vbench bench 0 @VDD@
@@ -34,8 +36,8 @@ vdiv_rst div_rst_source 0 pwl(0 0 25n 0 25.1n @VDD@ 40n @VDD@ 40.1n 0)
 rdiv_rst div_rst_source div_rst 100
 
 * Drive the buffer around the VCO rail as the tank does
-vtp tp_source vddv sin(0 0.45 @FREQUENCY@)
-vtn tn_source vddv sin(0 -0.45 @FREQUENCY@)
+vtp tp_source vddv sin(0 @SIDE@ @FREQUENCY@)
+vtn tn_source vddv sin(0 -@SIDE@ @FREQUENCY@)
 rtp tp_source tp 150
 rtn tn_source tn 150
 
@@ -164,6 +166,7 @@ lo::run {
     }
 
     # Print the figures
+    lo::figure lo_drive_diff_v $drive
     lo::figure points_failed [llength $failed]
     if {$lowest ne "none"} {
         lo::figure lowest_ghz $lowest

@@ -18,12 +18,13 @@ class ModelError(Exception):
 
 # Bench terminations of the quads
 RF_SOURCE_OHMS = 50.0
+RF_SOURCE_HENRIES = 1e-9
 IF_LOAD_OHMS = 1000.0
 
 # Compression sweep, available power of the differential RF source
 SWEEP_START_DBM = -30.0
 SWEEP_STEP_DB = 2.0
-SWEEP_STOP_DBM = 14.0
+SWEEP_STOP_DBM = 12.0
 
 # IF window of the quad simulation, in LO periods
 IF_PERIODS = 244
@@ -106,7 +107,10 @@ MANIFEST_FIELDS = {
 }
 
 
-def read_manifest(folder):
+QUAD_KINDS = ("setting", "operating", "switch", "gate", "hold")
+
+
+def read_manifest(folder, required=tuple(MANIFEST_FIELDS)):
     """Read the list of block data files that the bench wrote."""
     path = os.path.join(folder, "manifest.txt")
     try:
@@ -131,7 +135,7 @@ def read_manifest(folder):
         if kind != "setting":
             value = os.path.join(folder, value)
         entries[kind][key] = value
-    for kind in MANIFEST_FIELDS:
+    for kind in required:
         if not entries[kind]:
             raise ModelError(f"{path} lists no {kind} entry")
     return entries
@@ -405,6 +409,28 @@ def nearest_code(rows, control, target):
     return best[1]
 
 
+def steepest_control(rows, code, skip):
+    """Simulated control voltage, other than one, where a code's LO moves fastest.
+
+    The slope is taken by central differences over the simulated control
+    voltages, one-sided at the ends. Of equal slopes the lower voltage wins.
+    """
+    points = sorted((row["control_v"], row["f_lo_hz"]) for row in rows if row["band_code"] == code)
+    if len(points) < 3:
+        raise ModelError(f"the map holds {len(points)} points of code {code}, three or more needed")
+    controls = np.array([control for control, _ in points])
+    if np.any(np.diff(controls) <= 0):
+        raise ModelError(f"the map repeats a control voltage of code {code}")
+    slopes = np.abs(np.gradient(np.array([frequency for _, frequency in points]), controls))
+    best = None
+    for control, slope, (_, frequency) in zip(controls, slopes, points):
+        if abs(control - skip) < 1e-6:
+            continue
+        if best is None or slope > best["slope_hz_per_v"]:
+            best = {"control_v": float(control), "f_lo_hz": frequency, "slope_hz_per_v": float(slope)}
+    return best
+
+
 # Quad equations
 
 class Switch:
@@ -427,19 +453,53 @@ class Switch:
         self.gate_step = self.gates[1] - self.gates[0]
         self.channel_step = self.channels[1] - self.channels[0]
 
-    def conductance(self, gate, channel):
-        """Bilinear look-up."""
+        # Integrate the conductance along the channel from its lowest level
+        steps = 0.5 * (self.table[1:] + self.table[:-1]) * self.channel_step
+        self.integral = np.concatenate([np.zeros((1, len(self.gates))), np.cumsum(steps, axis=0)])
+
+    def cell(self, gate, channel):
+        """Grid cell and fractions of a point."""
         x = (np.asarray(gate) - self.gates[0]) / self.gate_step
         y = (np.asarray(channel) - self.channels[0]) / self.channel_step
         if np.any(x < 0) or np.any(x > len(self.gates) - 1) or np.any(y < 0) or np.any(y > len(self.channels) - 1):
             raise ModelError("a quad switch leaves its simulated gate or channel range")
         i = np.minimum(x.astype(int), len(self.gates) - 2)
         j = np.minimum(y.astype(int), len(self.channels) - 2)
-        u = x - i
-        v = y - j
+        return i, j, x - i, y - j
+
+    def conductance(self, gate, channel):
+        """Bilinear look-up."""
+        i, j, u, v = self.cell(gate, channel)
         table = self.table
         return ((1 - u) * (1 - v) * table[j, i] + u * (1 - v) * table[j, i + 1]
                 + (1 - u) * v * table[j + 1, i] + u * v * table[j + 1, i + 1])
+
+    def integral_at(self, gate, channel):
+        """Integral of the bilinear conductance along the channel up to a level."""
+        i, j, u, v = self.cell(gate, channel)
+        distance = v * self.channel_step
+        columns = []
+        for k in (i, i + 1):
+            low = self.table[j, k]
+            high = self.table[j + 1, k]
+            columns.append(self.integral[j, k] + low * distance
+                           + (high - low) * distance ** 2 / (2.0 * self.channel_step))
+        return (1 - u) * columns[0] + u * columns[1]
+
+    def mean_conductance(self, gate, first, second):
+        """Channel current over channel voltage between two ends.
+
+        The current is the integral of the channel's own conductance from one
+        end's level to the other's, which holds in triode and in saturation
+        for a long-channel device.
+        """
+        first = np.asarray(first, dtype=float)
+        second = np.asarray(second, dtype=float)
+        span = first - second
+        short = np.abs(span) < 1e-6
+        current = self.integral_at(gate, first) - self.integral_at(gate, second)
+        middle = self.conductance(gate, 0.5 * (first + second))
+        return np.where(short, middle, current / np.where(short, 1.0, span))
 
 
 # Switches as (RF node, LO phase, IF node), nodes rfp rfn ip in qp qn
@@ -457,15 +517,16 @@ def emf_amplitude(power_dbm, source_ohms=RF_SOURCE_OHMS):
 
 
 def simulate_quads(switch, gate_wave, lo_frequency, emf, hold_capacitance,
-                   source_ohms=RF_SOURCE_OHMS, load_ohms=IF_LOAD_OHMS,
+                   source_ohms=RF_SOURCE_OHMS, source_henries=RF_SOURCE_HENRIES, load_ohms=IF_LOAD_OHMS,
                    if_periods=IF_PERIODS, settle_periods=SETTLE_PERIODS, steps=STEPS_PER_PERIOD):
     """Both quads on one RF source, by backward Euler in time.
 
-    Each switch conducts g(gate, mid-channel voltage) times its channel
-    voltage, which is exact for a square-law device in triode. Conductances
-    are taken from the previous step, so each step is one linear solve. Every
-    EMF amplitude in the list runs at once. Returns the differential RF
-    amplitude at the pins and the I and Q IF amplitudes, one per EMF.
+    Each RF side is fed through its resistance and coil in series. Each
+    switch conducts the integral of its channel conductance between its two
+    ends. Its ratio to the channel voltage is taken from the previous step, so
+    each step is one linear solve. Every EMF amplitude in the list runs at
+    once. Returns the differential RF amplitude at the pins and the I and Q IF
+    amplitudes, one per EMF.
     """
     gate_wave = np.asarray(gate_wave, dtype=float)
     emf = np.atleast_1d(np.asarray(emf, dtype=float))
@@ -486,9 +547,13 @@ def simulate_quads(switch, gate_wave, lo_frequency, emf, hold_capacitance,
     drive = 0.5 * np.sin(2.0 * np.pi * rf_frequency * time)
 
     # Stamp the fixed parts
+    # The source's resistance and coil make one branch whose backward Euler
+    # form is a conductance beside a current set by the last step's current.
     points = len(emf)
+    coil = source_henries / step
+    source_conductance = 1.0 / (source_ohms + coil)
     base = np.zeros((6, 6))
-    base[0, 0] = base[1, 1] = 1.0 / source_ohms
+    base[0, 0] = base[1, 1] = source_conductance
     for node in range(2, 6):
         base[node, node] = hold_capacitance / step + 1.0 / load_ohms
     first = np.array([a for a, _, _ in QUAD_SWITCHES])
@@ -506,13 +571,15 @@ def simulate_quads(switch, gate_wave, lo_frequency, emf, hold_capacitance,
     q_sum = np.zeros(points, dtype=complex)
     state = np.zeros((points, 6))
     right = np.zeros((points, 6))
+    source_current = np.zeros((points, 2))
     for n in range(count):
-        conductance = switch.conductance(gates[n, phases], 0.5 * (state[:, first] + state[:, second]))
+        conductance = switch.mean_conductance(gates[n, phases], state[:, first], state[:, second])
         matrix = base + (conductance @ stamps).reshape(points, 6, 6)
-        right[:, 0] = emf * drive[n] / source_ohms
-        right[:, 1] = -right[:, 0]
+        source = np.stack([emf * drive[n], -emf * drive[n]], axis=1) + coil * source_current
+        right[:, :2] = source_conductance * source
         right[:, 2:] = hold_capacitance / step * state[:, 2:]
         state = np.linalg.solve(matrix, right[..., None])[..., 0]
+        source_current = source_conductance * (source - state[:, :2])
 
         # Accumulate the tones over whole IF periods
         if n >= window:
@@ -563,21 +630,35 @@ def p1db(rows):
 
 # Fitting the block simulations
 
-def fit_parameters(folder):
-    """Turn the bench's block simulations into model parameters."""
-    entries = read_manifest(folder)
+def fit_settings(entries):
+    """Corner, supply, operating point and analysis frequencies."""
     settings = {key[0]: value for key, value in entries["setting"].items()}
     for name in ("corner", "vdd", "tank_frequency", "lo_frequency"):
         if name not in settings:
             raise ModelError(f"manifest has no setting {name}")
-    tank_frequency = number(settings["tank_frequency"], "tank frequency")
-    lo_frequency = number(settings["lo_frequency"], "LO frequency")
-    omega = 2.0 * math.pi * tank_frequency
     parameters = {"corner": settings["corner"], "vdd_v": number(settings["vdd"], "VDD"),
-                  "tank_frequency_hz": tank_frequency, "lo_frequency_hz": lo_frequency}
-
-    # Operating point
+                  "tank_frequency_hz": number(settings["tank_frequency"], "tank frequency"),
+                  "lo_frequency_hz": number(settings["lo_frequency"], "LO frequency")}
     parameters["operating"] = read_single(entries["operating"][()], ["vvar", "vddv", "vb", "nbias", "tail"])
+    return parameters
+
+
+def fit_quad(entries, parameters):
+    """Quad switch, gate drive and hold node."""
+    parameters["switch"] = fit_switch(entries["switch"][()])
+    parameters["gate_drive"] = fit_gate(entries["gate"][()], parameters["lo_frequency_hz"])
+    hold_frequency, admittance = read_admittance(entries["hold"][()])
+    parameters["hold_f"] = admittance.imag / (2.0 * math.pi * hold_frequency)
+    if not parameters["hold_f"] > 0:
+        raise ModelError("the hold node's capacitance is not positive")
+
+
+def fit_parameters(folder):
+    """Turn the bench's block simulations into model parameters."""
+    entries = read_manifest(folder)
+    parameters = fit_settings(entries)
+    tank_frequency = parameters["tank_frequency_hz"]
+    omega = 2.0 * math.pi * tank_frequency
 
     # Coil
     parameters["coil"] = fit_coil(entries["coil"][()])
@@ -617,12 +698,7 @@ def fit_parameters(folder):
     parameters["band"] = band
 
     # Quad switch, gate drive and hold node
-    parameters["switch"] = fit_switch(entries["switch"][()])
-    parameters["gate_drive"] = fit_gate(entries["gate"][()], lo_frequency)
-    hold_frequency, admittance = read_admittance(entries["hold"][()])
-    parameters["hold_f"] = admittance.imag / (2.0 * math.pi * hold_frequency)
-    if not parameters["hold_f"] > 0:
-        raise ModelError("the hold node's capacitance is not positive")
+    fit_quad(entries, parameters)
     return parameters
 
 
@@ -766,21 +842,28 @@ def run(parameters_path, folder, control, target):
     chosen = nearest_code(rows, control, target)
     print(f"model: code {chosen['band_code']} puts the LO at {chosen['f_lo_hz'] / 1e9:.5f} GHz at {control} V"
           f" with {chosen['amplitude_v']:.3f} V of tank swing", flush=True)
-
-    # Compress the quads
-    switch, gate_wave, lo_frequency, hold = quad_inputs(parameters)
-    sweep = compression_sweep(switch, gate_wave, lo_frequency, hold)
-    write_csv(os.path.join(folder, "model_compression.csv"), SWEEP_COLUMNS, sweep, parameters_path)
-    compression_point = p1db(sweep)
-    print(f"model: input P1dB {compression_point:.2f} dBm, small-signal conversion"
-          f" {sweep[0]['conversion_db']:.3f} dB", flush=True)
+    steep = steepest_control(rows, chosen["band_code"], control)
+    print(f"model: code {chosen['band_code']} is steepest at {steep['control_v']:.2f} V,"
+          f" {steep['slope_hz_per_v'] / 1e6:.1f} MHz/V, LO {steep['f_lo_hz'] / 1e9:.5f} GHz", flush=True)
 
     summary = {"corner": tank.corner, "band_code": chosen["band_code"], "control_v": control,
                "f_lo_hz": chosen["f_lo_hz"], "f_vco_hz": chosen["f_vco_hz"],
-               "amplitude_v": chosen["amplitude_v"], "p1db_dbm": compression_point,
-               "conversion_db": sweep[0]["conversion_db"]}
+               "amplitude_v": chosen["amplitude_v"], "steep_control_v": steep["control_v"],
+               "steep_f_lo_hz": steep["f_lo_hz"]}
+    summary.update(compress(parameters, parameters_path, folder))
     with open(os.path.join(folder, "model_summary.json"), "w") as handle:
         json.dump(summary, handle, indent=1)
+
+
+def compress(parameters, source, folder):
+    """Compression sweep of the quads, written as model_compression.csv."""
+    switch, gate_wave, lo_frequency, hold = quad_inputs(parameters)
+    sweep = compression_sweep(switch, gate_wave, lo_frequency, hold)
+    write_csv(os.path.join(folder, "model_compression.csv"), SWEEP_COLUMNS, sweep, source)
+    compression_point = p1db(sweep)
+    print(f"model: input P1dB {compression_point:.2f} dBm, small-signal conversion"
+          f" {sweep[0]['conversion_db']:.3f} dB", flush=True)
+    return {"p1db_dbm": compression_point, "conversion_db": sweep[0]["conversion_db"]}
 
 
 def main(arguments):
@@ -794,6 +877,9 @@ def main(arguments):
     solve.add_argument("folder")
     solve.add_argument("--control", type=float, required=True)
     solve.add_argument("--target", type=float, required=True)
+    quads = commands.add_parser("compress")
+    quads.add_argument("blocks")
+    quads.add_argument("folder")
     value = commands.add_parser("value")
     value.add_argument("summary")
     value.add_argument("name")
@@ -810,6 +896,13 @@ def main(arguments):
             print(f"model: parameters of corner {parameters['corner']} written to {options.parameters}")
         elif options.command == "run":
             run(options.parameters, options.folder, options.control, options.target)
+        elif options.command == "compress":
+            entries = read_manifest(options.blocks, QUAD_KINDS)
+            parameters = fit_settings(entries)
+            fit_quad(entries, parameters)
+            summary = compress(parameters, options.blocks, options.folder)
+            with open(os.path.join(options.folder, "model_compression.json"), "w") as handle:
+                json.dump(summary, handle, indent=1)
         elif options.command == "value":
             summary = read_json(options.summary)
             if options.name not in summary or not isinstance(summary[options.name], (int, float)):

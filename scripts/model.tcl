@@ -14,9 +14,9 @@ namespace eval model {
     # Control voltages of the tuning map
     variable controls {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
 
-    # LO of the quad blocks, with the driver edge of an ideal square
+    # LO of the quad blocks, and the tank swing whose run records the quad gate
     variable loFrequency 2.44e9
-    variable driverEdge 40e-12
+    variable gateAmplitude 0.6
 
     # Comparison point
     variable compareControl 0.9
@@ -170,25 +170,16 @@ proc model::control_head {} {
     return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 }
 
-# Simulate the tank's fixed part at each drive amplitude
-# The pair, fixed capacitors and wiring are the vco lines that touch neither
-# the varactor gates nor the band nodes. They run with the whole LO chain, so
-# the buffer sees its own divider load and the bias is the corner's own.
-proc model::fixed_blocks {vcoPorts vcoLines} {
+# Write the chain with the tank's fixed part, its ends driven by a sine
+proc model::fixed_deck {vcoPorts fixed title half} {
     variable root
     variable tankFrequency
-    variable amplitudes
     set vdd $::env(SIGNOFF_VDD)
-    set fixed [select $vcoLines {gp gn bandp0 bandn0 bandp1 bandn1 bandp2 bandn2} 0]
     set chain [lo::hierarchy_text [file join $root circuits lo_chain.sp]]
-    set first 1
-    foreach amplitude $amplitudes {
-        set half [expr {$amplitude / 2.0}]
-        set name [format "fixed_%.1f" $amplitude]
-        set text [deck_head "tank without varactors and band bank, $amplitude V"]
-        append text $chain \n [group model_fixed $vcoPorts $fixed] \n
-        append text [string map [list @VDD@ $vdd @HALF@ $half @F@ $tankFrequency] [string map [list \
-            @SUPPLY@ [string trimright $tank::supplyLines] @CHAIN@ [string trimright $tank::chainLines]] {
+    set text [deck_head $title]
+    append text $chain \n [group model_fixed $vcoPorts $fixed] \n
+    append text [string map [list @VDD@ $vdd @HALF@ $half @F@ $tankFrequency] [string map [list \
+        @SUPPLY@ [string trimright $tank::supplyLines] @CHAIN@ [string trimright $tank::chainLines]] {
 @SUPPLY@
 
 * Enables, divider released after 2 ns
@@ -207,15 +198,55 @@ vtn tn vddv dc 0 sin(0 -@HALF@ @F@)
 xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 model_fixed
 @CHAIN@
 }]]
+    return $text
+}
+
+# Fixed-part lines of the vco, the pair, fixed capacitors and wiring
+proc model::fixed_lines {vcoLines} {
+    select $vcoLines {gp gn bandp0 bandn0 bandp1 bandn1 bandp2 bandn2} 0
+}
+
+# Control lines that write the chain's operating point
+proc model::operating_control {} {
+    record operating operating.dat
+    set text "op\nlet vvar = v(vvar)\nlet vddv = v(vddv)\nlet vb = v(xdut.vb)\nlet nbias = v(nbias)\n"
+    append text "let tail = -(i(vtp) + i(vtn))\nwrdata operating.dat vvar vddv vb nbias tail\n"
+}
+
+# Simulate the tank's fixed part at each drive amplitude
+# The pair, fixed capacitors and wiring are the vco lines that touch neither
+# the varactor gates nor the band nodes. They run with the whole LO chain, so
+# the buffer sees its own divider load and the bias is the corner's own.
+# The run at the gate amplitude also records the I quad's gate net, so the
+# quads see the drawn drivers' own pulses, which rise slower and peak lower
+# than those of an ideal square driver.
+proc model::fixed_blocks {vcoPorts vcoLines {amplitudes {}}} {
+    variable gateAmplitude
+    if {![llength $amplitudes]} {
+        set amplitudes $model::amplitudes
+    }
+    if {$gateAmplitude ni $amplitudes} {
+        lo::fail "the fixed-part runs at $amplitudes V leave out the gate amplitude $gateAmplitude V"
+    }
+    set fixed [fixed_lines $vcoLines]
+    set first 1
+    foreach amplitude $amplitudes {
+        set name [format "fixed_%.1f" $amplitude]
+        set text [fixed_deck $vcoPorts $fixed "tank without varactors and band bank, $amplitude V" \
+            [expr {$amplitude / 2.0}]]
         append text [control_head]
         if {$first} {
-            append text "op\nlet vvar = v(vvar)\nlet vddv = v(vddv)\nlet vb = v(xdut.vb)\nlet nbias = v(nbias)\n"
-            append text "let tail = -(i(vtp) + i(vtn))\nwrdata operating.dat vvar vddv vb nbias tail\n"
-            record operating operating.dat
+            append text [operating_control]
         }
-        append text "save i(vtp) i(vtn) v(tp) v(tn)\ntran 2p 12n 0 2p\n"
+        set gate [expr {$amplitude == $gateAmplitude}]
+        append text "save i(vtp) i(vtn) v(tp) v(tn)[expr {$gate ? { v(xdut.xc.gi)} : {}}]\ntran 2p 12n 0 2p\n"
         append text "let current = -(i(vtp) - i(vtn)) / 2\nlet voltage = v(tp) - v(tn)\n"
-        append text "wrdata $name.dat current voltage\nquit 0\n.endc\n.end\n"
+        append text "wrdata $name.dat current voltage\n"
+        if {$gate} {
+            append text "let gate = v(xdut.xc.gi)\nwrdata gate.dat gate\n"
+            record gate gate.dat
+        }
+        append text "quit 0\n.endc\n.end\n"
         simulate $name $text
         record fixed $amplitude $name.dat
         set first 0
@@ -378,7 +409,9 @@ proc model::coil_block {} {
 # The channel is held 10 mV wide around a common level. The switch has the
 # width and length of circuits/quad.sp but no junction area, so the table holds
 # channel current alone and stays valid below ground, where the pins' own
-# junctions would start to conduct. That junction conduction is not modelled.
+# junctions would start to conduct. That junction conduction is left out,
+# because a tt run of the switch with both ends at -0.5 V, about the pins' swing
+# near P1dB, gives 0.1 uA.
 proc model::switch_block {} {
     variable root
     set channel [open [file join $root circuits quad.sp]]
@@ -396,42 +429,6 @@ proc model::switch_block {} {
     append text "wrdata switch.dat gate channel conductance\nquit 0\n.endc\n.end\n"
     simulate switch $text
     record switch switch.dat
-}
-
-# Simulate the drawn gate net of one quad under an ideal driver
-# The gate net's own lines come from the extracted core, so its coupling
-# capacitor, bias resistor, switches and wiring are the drawn ones. Every
-# other net is held at its DC level while the LO runs.
-proc model::gate_block {corePorts coreLines point} {
-    variable loFrequency
-    variable driverEdge
-    set vdd $::env(SIGNOFF_VDD)
-    set lines [select $coreLines {gi}]
-    set drivers {}
-    foreach line $lines {
-        if {[string match -nocase *cap_mim* $line]} {
-            foreach net [line_nets $line] {
-                if {$net ne "gi"} {
-                    lappend drivers $net
-                }
-            }
-        }
-    }
-    if {[llength $drivers] != 1} {
-        lo::fail "gate net gi has [llength $drivers] coupling capacitors in lo_core, 1 expected"
-    }
-    set driver [lindex $drivers 0]
-    set nets [net_list $lines gi]
-    set text [deck_head "quad gate drive"]
-    append text [group model_gate [list {*}$nets gi] $lines]
-    append text "\nxgate [join [lmap net $nets {expr {$net eq "vss" ? "0" : $net}}] { }] g model_gate\n"
-    set period [expr {1.0 / $loFrequency}]
-    set width [expr {$period / 2.0 - $driverEdge}]
-    append text "vdriver $driver 0 pulse(0 $vdd 0 $driverEdge $driverEdge $width $period)\n"
-    append text [hold_nets $nets [list $driver vss] $point]
-    append text [control_head] "save v(g)\ntran 2p 20n 0 2p\nlet gate = v(g)\nwrdata gate.dat gate\nquit 0\n.endc\n.end\n"
-    simulate gate $text
-    record gate gate.dat
 }
 
 # Simulate the drawn IF node with the switches off
@@ -552,7 +549,6 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
         model::band_blocks $vcoPorts $vcoLines $point
         model::coil_block
         model::switch_block
-        model::gate_block $corePorts $coreLines $point
         model::hold_block $coreLines $point
         model::write_manifest
 
@@ -570,9 +566,23 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
         set amplitude [dict get $result amplitude]
         lo::figure vco_amplitude_v $amplitude
         set transistorLo [dict get $result lo]
+        set middleError [model::python error $modelLo $transistorLo]
         lo::figure model_fdiv_ghz [expr {$modelLo / 1e9}]
         lo::figure transistor_fdiv_ghz [expr {$transistorLo / 1e9}]
-        lo::figure fdiv_err_pct [model::python error $modelLo $transistorLo]
+
+        # Compare again where the code tunes fastest
+        # The model's own map of the code picks the point, the simulated
+        # control voltage other than the middle one with the largest |dF/dV|.
+        set steepControl [model::python value $summary steep_control_v]
+        set steepModelLo [model::python value $summary steep_f_lo_hz]
+        set steepResult [model::transistor_tank $code [format %.2f $steepControl]]
+        set steepError [model::python error $steepModelLo [dict get $steepResult lo]]
+        lo::figure steep_vctrl_v $steepControl
+        lo::figure model_fdiv_steep_ghz [expr {$steepModelLo / 1e9}]
+        lo::figure transistor_fdiv_steep_ghz [expr {[dict get $steepResult lo] / 1e9}]
+        lo::figure fdiv_err_pct_0p9 $middleError
+        lo::figure fdiv_err_pct_steep $steepError
+        lo::figure fdiv_err_pct [expr {max($middleError, $steepError)}]
         lo::figure p1db_dbm $p1db
         lo::figure band_code $code
     }

@@ -59,15 +59,23 @@ def save(figure, name):
     print(f"plot_datasheet: wrote {path}")
 
 
-# Read a CSV that the model wrote, its first line naming the writer
-def read_model_csv(path):
+# Read a CSV whose first line names its writer
+def read_written_csv(path, writer):
     with open(path) as handle:
-        if not handle.readline().startswith("# Written by model/hohlo_model.py"):
-            raise ValueError(f"{path}: not written by the model")
+        if not handle.readline().startswith("# Written by " + writer):
+            raise ValueError(f"{path}: not written by {writer}")
         rows = list(csv.DictReader(handle))
     if not rows:
         raise ValueError(f"{path}: no rows")
-    return [{key: float(value) for key, value in row.items()} for row in rows]
+    try:
+        return [{key: float(value) for key, value in row.items()} for row in rows]
+    except (TypeError, ValueError):
+        raise ValueError(f"{path}: a value is missing or not a number") from None
+
+
+# Read a CSV that the model wrote
+def read_model_csv(path):
+    return read_written_csv(path, "model/hohlo_model.py")
 
 
 # Read the transistor tank runs that a bench logged
@@ -106,19 +114,27 @@ def plot_tuning():
     save(figure, "datasheet_tuning.png")
 
 
-# Plot the model's compression sweep at tt
+# Plot the model's compression sweep and the transistor points at tt
 def plot_compression():
-    rows = read_model_csv(os.path.join(RUN, "model", "tt", "model_compression.csv"))
-    figures = read_figures(os.path.join(RUN, "model", "tt", "command.log"))
+    folder = os.path.join(RUN, "compress", "tt")
+    rows = read_model_csv(os.path.join(folder, "model_compression.csv"))
+    points = read_written_csv(os.path.join(folder, "transistor_compression.csv"), "scripts/compress.tcl")
+    figures = read_figures(os.path.join(folder, "command.log"))
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
-    axes.plot([row["input_dbm"] for row in rows], [row["conversion_db"] for row in rows], "-o", markersize=3)
-    if "p1db_dbm" in figures:
-        axes.axvline(figures["p1db_dbm"], color="0.5", linestyle="--")
-        axes.annotate(f"P1dB {figures['p1db_dbm']:.1f} dBm", (figures["p1db_dbm"] + 0.5, rows[0]["conversion_db"] - 3.0),
-                      fontsize=8, ha="left")
-    axes.set_xlabel("RF input power (dBm)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain against input power at tt, from the model", fontsize=9)
+    axes.plot([row["input_dbm"] for row in rows], [row["compression_db"] for row in rows], "-",
+              label="model")
+    axes.plot([row["input_dbm"] for row in points], [row["compression_db"] for row in points], "o",
+              markersize=5, label="transistors, gain bench")
+    axes.axhline(-1.0, color="0.7", linewidth=0.8)
+    for name, label, height in (("model_p1db_dbm", "model", -2.0), ("transistor_p1db_dbm", "transistors", -2.6)):
+        if name in figures:
+            axes.axvline(figures[name], color="0.5", linestyle="--", linewidth=0.8)
+            axes.annotate(f"{label} P1dB {figures[name]:.1f} dBm", (figures[name] - 0.5, height),
+                          fontsize=8, ha="right")
+    axes.set_xlabel("available RF input power (dBm)")
+    axes.set_ylabel("gain change from small signal (dB)")
+    axes.set_title("Compression of the gain from the source to the IF at tt", fontsize=9)
+    axes.legend(fontsize=8, loc="lower left")
     save(figure, "datasheet_compression.png")
 
 

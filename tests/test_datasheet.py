@@ -34,6 +34,22 @@ class ModelCsv(unittest.TestCase):
         with self.assertRaises(ValueError):
             plot_datasheet.read_model_csv(os.path.join(CASES, "datasheet_values.csv"))
 
+    def test_transistor_points(self):
+        points = plot_datasheet.read_written_csv(os.path.join(CASES, "datasheet_compress.csv"), "scripts/compress.tcl")
+        self.assertEqual([row["input_dbm"] for row in points], [-27.0, 5.0])
+        self.assertAlmostEqual(points[1]["compression_db"], -0.8736, places=6)
+
+    def test_transistor_points_are_not_the_model(self):
+        with self.assertRaises(ValueError):
+            plot_datasheet.read_model_csv(os.path.join(CASES, "datasheet_compress.csv"))
+
+    def test_garbled_or_missing_points_fail(self):
+        with self.assertRaises(ValueError):
+            plot_datasheet.read_written_csv(os.path.join(CASES, "datasheet_compress_garbled.csv"),
+                                            "scripts/compress.tcl")
+        with self.assertRaises(OSError):
+            plot_datasheet.read_written_csv(os.path.join(CASES, "none.csv"), "scripts/compress.tcl")
+
 
 class Table(unittest.TestCase):
     def table(self, rows):

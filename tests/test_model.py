@@ -129,6 +129,20 @@ class TankTest(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             self.tank.solve(0, 0.7)
 
+    def test_steepest_control_in_both_orders(self):
+        print("tank: steepest control voltage other than 0.9 V, rows in both orders")
+        lo = {0.5: 2.30e9, 0.7: 2.36e9, 0.9: 2.44e9, 1.1: 2.50e9, 1.3: 2.52e9}
+        rows = [{"band_code": 4, "control_v": control, "f_lo_hz": frequency} for control, frequency in lo.items()]
+        rows.append({"band_code": 5, "control_v": 0.7, "f_lo_hz": 2.90e9})
+        for ordered in (rows, rows[::-1]):
+            steep = model.steepest_control(ordered, 4, 0.9)
+            self.assertAlmostEqual(steep["control_v"], 0.7)
+            self.assertAlmostEqual(steep["slope_hz_per_v"] / 0.35e9, 1.0, places=9)
+            self.assertAlmostEqual(steep["f_lo_hz"], 2.36e9)
+        self.assertAlmostEqual(model.steepest_control(rows, 4, 0.7)["control_v"], 0.9)
+        with self.assertRaises(model.ModelError):
+            model.steepest_control(rows, 5, 0.9)
+
     def test_nearest_code_in_both_orders(self):
         print("tank: nearest code to 2.44 GHz, rows in both orders")
         rows = [{"band_code": 3, "control_v": 0.9, "f_lo_hz": 2.47e9},
@@ -143,7 +157,7 @@ class TankTest(unittest.TestCase):
 
 class QuadTest(unittest.TestCase):
 
-    options = {"if_periods": 24, "settle_periods": 4, "source_ohms": 1e-3}
+    options = {"if_periods": 24, "settle_periods": 4, "source_ohms": 1e-3, "source_henries": 0.0}
 
     def gain_db(self, switch, powers=(-30.0,), hold=0.0):
         rows = model.compression_sweep(switch, square_wave(), 2.4e9, hold, powers=powers, **self.options)
@@ -171,6 +185,30 @@ class QuadTest(unittest.TestCase):
         compressions = [row["compression_db"] for row in rows]
         self.assertTrue(all(b < a for a, b in zip(compressions, compressions[1:])), compressions)
         self.assertLess(compressions[-1], -1.0)
+
+    def test_source_coil(self):
+        print("quad: 10 nH source coils before two quads of 2 kohm input each")
+        options = dict(self.options, source_henries=10e-9, steps=256)
+        rows = model.compression_sweep(square_switch(1.0), square_wave(), 2.4e9, 0.0, powers=(-30.0,), **options)
+
+        # Backward Euler gives the coil a small series resistance as well
+        step = 1.0 / (2.4e9 * 256)
+        omega = 2.0 * math.pi * 2.4e9 * (1.0 + 1.0 / 24)
+        coils = 2.0 * 10e-9 / step * (1.0 - np.exp(-1j * omega * step))
+        expected = 1001.0 / abs(1001.0 + coils)
+        self.assertAlmostEqual(rows[0]["rf_amplitude_v"] / rows[0]["emf_v"], expected, places=2)
+
+    def test_switch_in_saturation(self):
+        print("quad: a square-law switch carries k/2 (overdrive)^2 once pinched off")
+        gates = np.round(np.arange(-1.0, 2.05, 0.05), 6)
+        channels = np.round(np.arange(-1.6, 1.65, 0.05), 6)
+        switch = model.Switch(gates, channels, 0.02 * np.maximum(gates[None, :] - channels[:, None] - 0.4, 0.0))
+        self.assertAlmostEqual(switch.mean_conductance(1.4, 1.5, 0.0) * 1.5, 0.01, places=9)
+        self.assertAlmostEqual(switch.mean_conductance(1.4, 0.0, 1.5) * 1.5, 0.01, places=9)
+        self.assertAlmostEqual(switch.mean_conductance(1.4, 0.4, 0.0) * 0.4, 0.0064, places=9)
+        self.assertAlmostEqual(float(switch.mean_conductance(1.4, 0.2, 0.2)), 0.016, places=9)
+        with self.assertRaises(model.ModelError):
+            switch.mean_conductance(1.4, 1.7, 0.0)
 
     def test_negative_conductance_fails(self):
         print("quad: a switch table with the current sign swapped")
@@ -213,6 +251,20 @@ class BlockDataTest(unittest.TestCase):
         print("data: a column that is not there")
         with self.assertRaises(model.ModelError):
             model.read_columns(os.path.join(CASES, "model_coil.dat"), ["time"])
+
+    def test_quad_manifest(self):
+        print("data: a quad manifest needs its own entries but no tank entries")
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "manifest.txt"), "w") as handle:
+                handle.write("setting corner tt\noperating operating.dat\nswitch switch.dat\ngate gate.dat\n")
+            with self.assertRaises(model.ModelError):
+                model.read_manifest(folder, model.QUAD_KINDS)
+            with open(os.path.join(folder, "manifest.txt"), "a") as handle:
+                handle.write("hold hold.dat\n")
+            entries = model.read_manifest(folder, model.QUAD_KINDS)
+            self.assertEqual(entries["hold"][()], os.path.join(folder, "hold.dat"))
+            with self.assertRaises(model.ModelError):
+                model.read_manifest(folder)
 
     def test_bad_manifest(self):
         print("data: a manifest line with a missing field")

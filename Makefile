@@ -17,16 +17,17 @@ build/seq/hohlo_seq.vvp: rtl/hohlo_seq.sv
 	iverilog -g2012 -o $@ rtl/hohlo_seq.sv
 
 # Run the whole-circuit wake bench at tt
-wake: sequencer
+wake: sequencer layout
 	signoff sim signoff/hohlo.toml wake --corner tt
 
 # Run each block's shortest bench at the crossings of the range, outside CI
 # CROSSING_BENCHES picks some benches, for example make crossings CROSSING_BENCHES='tune wake'
 crossings: sequencer layout
 	tclsh scripts/crossings.tcl $(CROSSING_BENCHES)
+	tclsh scripts/tank_margin.tcl
 
 # Run 300 quadrature mismatch samples at both slow corners, outside CI
-quad-mismatch: sequencer
+quad-mismatch: sequencer layout
 	mkdir -p build/mismatch
 	for corner in ss_cold ss_cold_lowrc; do \
 		signoff sim signoff/hohlo.toml quad --samples 300 --corner $$corner > build/mismatch/quad_$$corner.log 2>&1; \
@@ -40,7 +41,7 @@ SWEEP_DIR := build/divider_sweep
 SWEEP_CORNERS := ss_cold_lowrc ff_hot_low
 SWEEP_CELLS := "bias", "header", "buffer", "lo_core", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"
 
-divider-sweep: sequencer
+divider-sweep: sequencer layout
 	mkdir -p $(SWEEP_DIR)
 	printf '%s\n' '# Written by the divider-sweep target of the Makefile' \
 	    'include = "signoff/hohlo.toml"' '' '[[bench]]' 'name = "divider_sweep"' \
@@ -59,6 +60,7 @@ divider-sweep: sequencer
 test: sequencer layout
 	tclsh tests/meas.test
 	tclsh tests/seq.test
+	tclsh tests/tune.test
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 

@@ -15,7 +15,7 @@ rdiv_rst div_rst_source div_rst 100
 
 * Drive the buffer at 4.88 GHz around the VCO rail
 * The differential peak is the smallest that the tank gives at its chosen codes.
-.param lo_drive_diff=0.5
+.param lo_drive_diff=0.55
 vtp tp_source vddv sin(0 {lo_drive_diff / 2} 4.88e9)
 vtn tn_source vddv sin(0 {-lo_drive_diff / 2} 4.88e9)
 rtp tp_source tp 150

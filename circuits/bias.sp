@@ -18,12 +18,18 @@ XPB NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XM1 PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit, 100 uA into the PMOS diode
 XP1 PG PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS diode, 20 uA a 10 um finger
 
-* Set the varactor bias from 200 uA into 5 kohm
-* The varactor coupling pushes about 2 pC into VVAR when the VCO rail rises, so
-* VVAR is held at low impedance and decoupled rather than set by a large resistor.
+* Set the varactor bias a varactor threshold above a fixed level
+* The C-V step of an inversion-mode varactor sits where VVAR less VCTRL is its
+* threshold. VVAR is a replica's gate-source voltage above VMID, so the step
+* stays near VMID at every corner instead of following the threshold. At
+* ss_cold, where high poly asks for 1.67 V, VVAR meets the PMOS source's
+* headroom near 1.46 V, so the step sits about 0.2 V lower there. The
+* varactor coupling pushes charge into VVAR when the VCO rail rises, so VVAR
+* is held at low impedance and decoupled.
 XP2 VVAR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten fingers, 200 uA
-XRV VVAR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12 $ about 5.9 kohm sets 1.15 V, so VVAR does not follow VDD
-XCV VVAR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 pF takes the power-up kick, 25 ns with XRV
+XRV VVAR VVAR VMID VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ varactor's length and type, so its threshold tracks the varactor's
+XRM VMID VSS VSS sky130_fd_pr__res_high_po w=0.69 l=7.5 $ about 3.7 kohm, VMID near 0.6 V puts the tuning slope mid-range
+XCV VVAR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 pF takes the power-up kick
 
 * Bias the divider clock switches from an lvt replica
 XP6 VCK PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 uA

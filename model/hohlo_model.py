@@ -102,8 +102,8 @@ def read_admittance(path):
 
 
 MANIFEST_FIELDS = {
-    "setting": 3, "operating": 2, "fixed": 3, "varactor": 4, "coupling": 3,
-    "varactor_ac": 4, "band": 5, "coil": 2, "switch": 2, "gate": 2, "hold": 2,
+    "setting": 3, "operating": 2, "fixed": 3, "varactor": 5, "coupling": 4,
+    "varactor_ac": 5, "band": 5, "coil": 2, "switch": 2, "gate": 2, "hold": 2,
 }
 
 
@@ -255,6 +255,43 @@ def describing_capacitance(gate_voltage, charge, coupling, bias, amplitude):
     return 2.0 * np.mean(gate_charge * np.sin(theta)) / amplitude
 
 
+class VaractorSection:
+    """Varactors on one bias node, one on each tank side behind its coupling capacitor."""
+
+    def __init__(self, name, values, controls):
+        self.name = name
+        self.bias = float(values["bias_v"])
+        self.gate_voltage = np.array(values["gate_v"], dtype=float)
+        self.charge = {side: np.array(values[side]["charge_c"], dtype=float) for side in "pn"}
+        self.coupling = {side: float(values[side]["coupling_f"]) for side in "pn"}
+        self.conductance = {side: np.array(values[side]["conductance_s"], dtype=float) for side in "pn"}
+        grid = self.gate_voltage
+        if grid.ndim != 1 or len(grid) < 2 or not np.all(np.isfinite(grid)):
+            raise ModelError(f"varactor section {name} gate needs two or more finite values")
+        if not math.isfinite(self.bias):
+            raise ModelError(f"varactor section {name} bias is not finite")
+        for side in "pn":
+            if self.charge[side].shape != (len(controls), len(self.gate_voltage)):
+                raise ModelError(f"varactor section {name} side {side} needs one charge curve per control voltage")
+            if len(self.conductance[side]) != len(controls):
+                raise ModelError(f"varactor section {name} side {side} needs one conductance per control voltage")
+            if not self.coupling[side] > 0:
+                raise ModelError(f"varactor section {name} side {side} coupling capacitance is not positive")
+
+    def admittance(self, index, amplitude, omega):
+        """Differential large-signal admittance at one simulated control voltage.
+
+        Each side sees half of the differential swing, and the two sides are
+        in series across the tank.
+        """
+        sides = {}
+        for side in "pn":
+            capacitance = describing_capacitance(self.gate_voltage, self.charge[side][index],
+                                                 self.coupling[side], self.bias, amplitude / 2.0)
+            sides[side] = complex(self.conductance[side][index], omega * capacitance)
+        return series(sides["p"], sides["n"])
+
+
 class Tank:
     """Coil, fixed part, band bank and varactors of the VCO."""
 
@@ -263,7 +300,6 @@ class Tank:
             self.corner = str(parameters["corner"])
             self.frequency = float(parameters["tank_frequency_hz"])
             self.omega = 2.0 * math.pi * self.frequency
-            self.bias = float(parameters["operating"]["vvar"])
             coil = parameters["coil"]
             self.coil_frequency = np.array(coil["frequency_hz"], dtype=float)
             self.coil_inductance = np.array(coil["inductance_h"], dtype=float)
@@ -274,24 +310,21 @@ class Tank:
             self.fixed_conductance = np.array(fixed["conductance_s"], dtype=float)
             varactor = parameters["varactor"]
             self.controls = np.array(varactor["control_v"], dtype=float)
-            self.gate_voltage = np.array(varactor["gate_v"], dtype=float)
-            self.charge = {side: np.array(varactor[side]["charge_c"], dtype=float) for side in "pn"}
-            self.coupling = {side: float(varactor[side]["coupling_f"]) for side in "pn"}
-            self.varactor_conductance = {side: np.array(varactor[side]["conductance_s"], dtype=float)
-                                         for side in "pn"}
+            self.sections = [VaractorSection(name, values, self.controls)
+                             for name, values in varactor["sections"].items()]
             band = parameters["band"]
             self.band = {side: [{state: complex(band[side][bit][state]["conductance_s"],
                                                 self.omega * band[side][bit][state]["capacitance_f"])
                                  for state in ("on", "off")} for bit in range(3)]
                          for side in "pn"}
-        except (KeyError, TypeError, ValueError, IndexError) as error:
+        except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
             raise ModelError(f"tank parameters are incomplete or malformed: {error!r}") from None
         self.check()
 
     def check(self):
         for name, values in [("coil frequency", self.coil_frequency), ("coil inductance", self.coil_inductance),
                              ("fixed amplitude", self.amplitudes), ("fixed capacitance", self.fixed_capacitance),
-                             ("varactor control", self.controls), ("varactor gate", self.gate_voltage)]:
+                             ("varactor control", self.controls)]:
             if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
                 raise ModelError(f"{name} needs two or more finite values")
         if np.any(np.diff(self.coil_frequency) <= 0) or np.any(np.diff(self.amplitudes) <= 0):
@@ -300,13 +333,8 @@ class Tank:
             raise ModelError("coil inductance must be positive and its resistance not negative")
         if len(self.fixed_capacitance) != len(self.amplitudes) or len(self.fixed_conductance) != len(self.amplitudes):
             raise ModelError("fixed capacitance and conductance need one value per amplitude")
-        for side in "pn":
-            if self.charge[side].shape != (len(self.controls), len(self.gate_voltage)):
-                raise ModelError(f"varactor side {side} needs one charge curve per control voltage")
-            if len(self.varactor_conductance[side]) != len(self.controls):
-                raise ModelError(f"varactor side {side} needs one conductance per control voltage")
-            if not self.coupling[side] > 0:
-                raise ModelError(f"varactor side {side} coupling capacitance is not positive")
+        if not self.sections:
+            raise ModelError("the tank has no varactor section")
 
     def coil(self, frequency):
         """Series inductance and resistance of the coil at a frequency."""
@@ -333,19 +361,14 @@ class Tank:
         return total
 
     def varactor(self, control, amplitude):
-        """Differential large-signal capacitance and conductance of both varactors.
+        """Differential large-signal capacitance and conductance of every varactor section.
 
-        Each side sees half of the differential swing.
+        The sections sit in parallel across the tank, so their admittances add.
         """
         index = int(np.argmin(np.abs(self.controls - control)))
         if abs(self.controls[index] - control) > 1e-6:
             raise ModelError(f"control voltage {control} V was not simulated")
-        sides = {}
-        for side in "pn":
-            capacitance = describing_capacitance(self.gate_voltage, self.charge[side][index],
-                                                 self.coupling[side], self.bias, amplitude / 2.0)
-            sides[side] = complex(self.varactor_conductance[side][index], self.omega * capacitance)
-        total = series(sides["p"], sides["n"])
+        total = sum(section.admittance(index, amplitude, self.omega) for section in self.sections)
         return total.imag / self.omega, total.real
 
     def solve(self, code, control):
@@ -717,21 +740,47 @@ def fit_coil(path):
 
 
 def fit_varactors(entries, omega):
-    """Charge curves, coupling and loss of both varactors."""
+    """Charge curves, coupling, loss and bias of every varactor section.
+
+    A section is named by its bias node, and its bias is the operating
+    point's bias_NODE value.
+    """
+    names = sorted({key[0] for kind in ("varactor", "coupling", "varactor_ac") for key in entries[kind]})
+    if not names:
+        raise ModelError("the manifest lists no varactor section")
     controls = {}
     for kind in ("varactor", "varactor_ac"):
+        for name in names:
+            for side in "pn":
+                found = sorted(number(key[2], f"{kind} control") for key in entries[kind] if key[:2] == (name, side))
+                controls[(kind, name, side)] = found
+    reference = controls[("varactor", names[0], "p")]
+    if len(reference) < 2:
+        raise ModelError(f"varactor section {names[0]} has {len(reference)} control voltages, two or more needed")
+    for (kind, name, side), found in controls.items():
+        if found != reference:
+            raise ModelError(f"the {kind} entries of section {name} side {side} do not share"
+                             f" the control voltages of section {names[0]}")
+    for name in names:
         for side in "pn":
-            found = sorted(number(key[1], f"{kind} control") for key in entries[kind] if key[0] == side)
-            controls[(kind, side)] = found
-    reference = controls[("varactor", "p")]
-    if len(reference) < 2 or any(found != reference for found in controls.values()):
-        raise ModelError("the varactor simulations do not share one set of control voltages")
+            if (name, side) not in entries["coupling"]:
+                raise ModelError(f"manifest has no coupling entry {name} {side}")
+    biases = read_single(entries["operating"][()], [f"bias_{name}" for name in names])
+    sections = {}
+    for name in names:
+        sections[name] = fit_section(entries, omega, name, reference)
+        sections[name]["bias_v"] = biases[f"bias_{name}"]
+    return {"control_v": reference, "sections": sections}
+
+
+def fit_section(entries, omega, name, controls):
+    """Charge curves on a shared grid, coupling and loss of one section's two sides."""
     curves = {}
     low = -math.inf
     high = math.inf
     for side in "pn":
-        for control in reference:
-            key = next(key for key in entries["varactor"] if key[0] == side and float(key[1]) == control)
+        for control in controls:
+            key = next(key for key in entries["varactor"] if key[:2] == (name, side) and float(key[2]) == control)
             data = read_columns(entries["varactor"][key], ["time", "voltage", "current"])
             charge = charge_curve(data["time"], data["voltage"], data["current"])
             curves[(side, control)] = (data["voltage"], charge)
@@ -739,20 +788,19 @@ def fit_varactors(entries, omega):
             high = min(high, data["voltage"][-1])
     grid = np.arange(math.ceil(low / 0.005) * 0.005, high, 0.005)
     if len(grid) < 10:
-        raise ModelError("the varactor ramps share too little range")
-    result = {"control_v": reference, "gate_v": grid.tolist()}
+        raise ModelError(f"the varactor ramps of section {name} share too little range")
+    result = {"gate_v": grid.tolist()}
     for side in "pn":
-        _, admittance = read_admittance(entries["coupling"][(side,)])
-        coupling = admittance.imag / omega
+        _, admittance = read_admittance(entries["coupling"][(name, side)])
         charges = []
         conductances = []
-        for control in reference:
+        for control in controls:
             voltage, charge = curves[(side, control)]
             charges.append(np.interp(grid, voltage, charge).tolist())
-            key = next(key for key in entries["varactor_ac"] if key[0] == side and float(key[1]) == control)
+            key = next(key for key in entries["varactor_ac"] if key[:2] == (name, side) and float(key[2]) == control)
             _, small = read_admittance(entries["varactor_ac"][key])
             conductances.append(small.real)
-        result[side] = {"coupling_f": coupling, "charge_c": charges, "conductance_s": conductances}
+        result[side] = {"coupling_f": admittance.imag / omega, "charge_c": charges, "conductance_s": conductances}
     return result
 
 

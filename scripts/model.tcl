@@ -201,16 +201,85 @@ xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 model_fixed
     return $text
 }
 
+# Find the varactor sections of the vco
+# A varactor is a MOSFET with drain and source on VCTRL. Its gate is coupled
+# to TP or TN by a MIM and tied to its bias node by one resistor, and the two
+# gates on one bias node form a section. The sections come back as a dict of
+# bias node to side to gate net.
+proc model::varactor_sections {vcoLines} {
+    set sections [dict create]
+    foreach line $vcoLines {
+        set words [split [string tolower $line]]
+        lassign $words name drain gate source
+        if {[string index $name 0] ne "x" || ![string match sky130_fd_pr__?fet_* [lindex $words 5]]
+                || $drain ne "vctrl" || $source ne "vctrl"} {
+            continue
+        }
+
+        # Find the gate's tank side and bias node
+        set tanks {}
+        set biases {}
+        foreach other $vcoLines {
+            set fields [split [string tolower $other]]
+            set ends [lrange $fields 1 2]
+            if {$gate ni $ends} {
+                continue
+            }
+            set far [lindex $ends [expr {[lindex $ends 0] eq $gate}]]
+            if {[string match sky130_fd_pr__cap_mim_* [lindex $fields 3]] && $far in {tp tn} && $far ni $tanks} {
+                lappend tanks $far
+            } elseif {[string match sky130_fd_pr__res_* [lindex $fields 4]]} {
+                lappend biases $far
+            }
+        }
+        if {[llength $tanks] != 1} {
+            lo::fail "varactor $name: gate $gate is coupled to [llength $tanks] tank nodes, 1 expected"
+        }
+        if {[llength $biases] != 1} {
+            lo::fail "varactor $name: gate $gate has [llength $biases] bias resistors, 1 expected"
+        }
+        set side [expr {$tanks eq "tp" ? "p" : "n"}]
+        set bias [lindex $biases 0]
+        if {[dict exists $sections $bias $side]} {
+            lo::fail "varactor bias $bias holds two gates on side $side\
+                ([dict get $sections $bias $side] and $gate)"
+        }
+        dict set sections $bias $side $gate
+    }
+    if {![dict size $sections]} {
+        lo::fail "the vco holds no varactor with drain and source on vctrl"
+    }
+    dict for {bias gates} $sections {
+        if {[dict size $gates] != 2} {
+            lo::fail "varactor bias $bias has a gate on side [dict keys $gates] alone"
+        }
+    }
+    return $sections
+}
+
 # Fixed-part lines of the vco, the pair, fixed capacitors and wiring
-proc model::fixed_lines {vcoLines} {
-    select $vcoLines {gp gn bandp0 bandn0 bandp1 bandn1 bandp2 bandn2} 0
+# Every varactor gate is left out, but a bias divider that touches no gate stays.
+proc model::fixed_lines {vcoLines sections} {
+    set gates {}
+    dict for {bias pair} $sections {
+        lappend gates {*}[dict values $pair]
+    }
+    select $vcoLines [list {*}$gates bandp0 bandn0 bandp1 bandn1 bandp2 bandn2] 0
 }
 
 # Control lines that write the chain's operating point
-proc model::operating_control {} {
+# A bias node inside the vco is read through the fixed part's instance.
+proc model::operating_control {vcoPorts sections} {
     record operating operating.dat
     set text "op\nlet vvar = v(vvar)\nlet vddv = v(vddv)\nlet vb = v(xdut.vb)\nlet nbias = v(nbias)\n"
-    append text "let tail = -(i(vtp) + i(vtn))\nwrdata operating.dat vvar vddv vb nbias tail\n"
+    append text "let tail = -(i(vtp) + i(vtn))\n"
+    set names {vvar vddv vb nbias tail}
+    foreach bias [dict keys $sections] {
+        set node [expr {$bias in $vcoPorts ? $bias : "xv.$bias"}]
+        append text "let bias_$bias = v($node)\n"
+        lappend names bias_$bias
+    }
+    append text "wrdata operating.dat $names\n"
 }
 
 # Simulate the tank's fixed part at each drive amplitude
@@ -228,7 +297,8 @@ proc model::fixed_blocks {vcoPorts vcoLines {amplitudes {}}} {
     if {$gateAmplitude ni $amplitudes} {
         lo::fail "the fixed-part runs at $amplitudes V leave out the gate amplitude $gateAmplitude V"
     }
-    set fixed [fixed_lines $vcoLines]
+    set sections [varactor_sections $vcoLines]
+    set fixed [fixed_lines $vcoLines $sections]
     set first 1
     foreach amplitude $amplitudes {
         set name [format "fixed_%.1f" $amplitude]
@@ -236,7 +306,7 @@ proc model::fixed_blocks {vcoPorts vcoLines {amplitudes {}}} {
             [expr {$amplitude / 2.0}]]
         append text [control_head]
         if {$first} {
-            append text [operating_control]
+            append text [operating_control $vcoPorts $sections]
         }
         set gate [expr {$amplitude == $gateAmplitude}]
         append text "save i(vtp) i(vtn) v(tp) v(tn)[expr {$gate ? { v(xdut.xc.gi)} : {}}]\ntran 2p 12n 0 2p\n"
@@ -254,9 +324,9 @@ proc model::fixed_blocks {vcoPorts vcoLines {amplitudes {}}} {
 }
 
 # Read the operating point of the chain
-# The op plot is written as one row under its vector names.
+# The op plot is written as one row under its vector names, and the varactor
+# bias levels follow the fixed names as bias_NODE.
 proc model::operating_point {} {
-    set names {vvar vddv vb nbias tail}
     set path [file join $::env(SIGNOFF_DIR) model_blocks operating.dat]
     if {![file isfile $path] || ![file readable $path]} {
         lo::fail "cannot read $path"
@@ -277,81 +347,112 @@ proc model::operating_point {} {
         lo::fail "$path: [llength $header] names and [llength $values] values"
     }
     set point [dict create]
-    foreach name $names {
-        set index [lsearch -exact $header $name]
-        if {$index < 0} {
-            lo::fail "$path: no value $name"
-        }
-        set value [lindex $values $index]
+    foreach name $header value $values {
         if {![lo::finite $value]} {
             lo::fail "$path: $name is '$value'"
         }
         dict set point $name $value
     }
+    foreach name {vvar vddv vb nbias tail} {
+        if {![dict exists $point $name]} {
+            lo::fail "$path: no value $name"
+        }
+    }
     puts [format "model: VVAR %.4f V, VDDV %.4f V, VB %.4f V, tail %.3f mA" \
         [dict get $point vvar] [dict get $point vddv] [dict get $point vb] \
         [expr {[dict get $point tail] * 1e3}]]
+    dict for {name value} $point {
+        if {[regexp {^bias_(.+)$} $name -> bias]} {
+            puts [format "model: varactor bias %s %.4f V" $bias $value]
+        }
+    }
     return $point
 }
 
 # Simulate the varactors, their coupling and their bias
-# The charge curve drives the gate, the coupling capacitor's tank end and
-# the bias end together, so only the varactor carries current.
+# Each section and side runs on its own. The charge curve drives the gate,
+# the coupling capacitor's tank end and the bias end together, so only the
+# varactor carries current. The ramp spans 1 V either side of the section's
+# own bias.
 proc model::varactor_blocks {vcoPorts vcoLines point} {
     variable controls
     variable tankFrequency
-    set vvar [dict get $point vvar]
     set vddv [dict get $point vddv]
-    set low [expr {$vvar - 1.0}]
-    set high [expr {$vvar + 1.0}]
-    set slope [expr {($high - $low) / 100e-9}]
-    foreach side {p n} gate {gp gn} tank {tp tn} {
-        set lines [select $vcoLines [list $gate]]
-        set ports [list {*}$vcoPorts $gate]
-        set sub [group model_var_$side $ports $lines]
-        set portNodes [lmap port $vcoPorts {expr {$port eq "vss" ? "0" : $port}}]
-
-        # Charge against gate voltage
-        set nodes [lmap port $portNodes {expr {$port in [list $tank vvar] ? "gate" : $port}}]
-        set text [deck_head "varactor charge, side $side"]
-        append text $sub "\nxvar [join $nodes { }] gate model_var_$side\n"
-        append text "vgate gate 0 pwl(0 $low 100n $high)\nvctrl vctrl 0 0.9\n"
-        append text [fill_ports $portNodes [list gate $tank vvar vctrl] $vddv]
-        append text [control_head] "save i(vgate) v(gate)\n"
-        foreach control $controls {
-            set file [format "varactor_%s_%.2f.dat" $side $control]
-            append text "alter vctrl dc = $control\ntran 0.05n 100n 0 0.05n\n"
-            append text "let current = -i(vgate)\nlet voltage = v(gate)\nwrdata $file voltage current\n"
-            record varactor $side $control $file
+    set portNodes [port_nodes $vcoPorts]
+    dict for {bias gates} [varactor_sections $vcoLines] {
+        if {![dict exists $point bias_$bias]} {
+            lo::fail "the operating point holds no level for varactor bias $bias"
         }
-        append text "quit 0\n.endc\n.end\n"
-        simulate varactor_$side $text
+        set level [dict get $point bias_$bias]
+        set low [expr {$level - 1.0}]
+        set high [expr {$level + 1.0}]
+        foreach side {p n} tank {tp tn} {
+            set gate [dict get $gates $side]
+            set name ${bias}_$side
+            set ports [list {*}$vcoPorts $gate]
+            if {$bias ni $vcoPorts} {
+                lappend ports $bias
+            }
+            set sub [group model_var_$name $ports [select $vcoLines [list $gate]]]
+            set driven [list $tank $bias vctrl]
 
-        # Coupling capacitor alone, gate and bias end grounded
-        set nodes [lmap port $portNodes {expr {$port eq "vvar" ? "0" : $port}}]
-        set text [deck_head "varactor coupling, side $side"]
-        append text $sub "\nxvar [join $nodes { }] 0 model_var_$side\n"
-        append text "vtank $tank 0 dc 0 ac 1\nvctrl vctrl 0 0.9\n"
-        append text [fill_ports $portNodes [list $tank vvar vctrl] $vddv]
-        append text [control_head] "ac lin 1 $tankFrequency $tankFrequency\n"
-        append text "let admittance = -i(vtank)\nwrdata coupling_$side.dat admittance\nquit 0\n.endc\n.end\n"
-        simulate coupling_$side $text
-        record coupling $side coupling_$side.dat
+            # Charge against gate voltage
+            set nodes [port_nodes $ports [list $tank gate $bias gate $gate gate]]
+            set text [deck_head "varactor charge, bias $bias, side $side"]
+            append text $sub "\nxvar [join $nodes { }] model_var_$name\n"
+            append text "vgate gate 0 pwl(0 $low 100n $high)\nvctrl vctrl 0 0.9\n"
+            append text [fill_ports $portNodes $driven $vddv]
+            append text [control_head] "save i(vgate) v(gate)\n"
+            foreach control $controls {
+                set file [format "varactor_%s_%.2f.dat" $name $control]
+                append text "alter vctrl dc = $control\ntran 0.05n 100n 0 0.05n\n"
+                append text "let current = -i(vgate)\nlet voltage = v(gate)\nwrdata $file voltage current\n"
+                record varactor $bias $side $control $file
+            }
+            append text "quit 0\n.endc\n.end\n"
+            simulate varactor_$name $text
 
-        # Small-signal admittance at the bias point
-        set text [deck_head "varactor admittance, side $side"]
-        append text $sub "\nxvar [join $portNodes { }] g model_var_$side\n"
-        append text "vtank $tank 0 dc $vddv ac 1\nvvar vvar 0 $vvar\nvctrl vctrl 0 0.9\n"
-        append text [fill_ports $portNodes [list $tank vvar vctrl] $vddv]
-        append text [control_head]
-        foreach control $controls {
-            set file [format "varactor_ac_%s_%.2f.dat" $side $control]
-            append text "alter vctrl dc = $control\nac lin 1 $tankFrequency $tankFrequency\n"
-            append text "let admittance = -i(vtank)\nwrdata $file admittance\n"
-            record varactor_ac $side $control $file
+            # Coupling capacitor alone, gate and bias end grounded
+            set nodes [port_nodes $ports [list $bias 0 $gate 0]]
+            set text [deck_head "varactor coupling, bias $bias, side $side"]
+            append text $sub "\nxvar [join $nodes { }] model_var_$name\n"
+            append text "vtank $tank 0 dc 0 ac 1\nvctrl vctrl 0 0.9\n"
+            append text [fill_ports $portNodes $driven $vddv]
+            append text [control_head] "ac lin 1 $tankFrequency $tankFrequency\n"
+            append text "let admittance = -i(vtank)\nwrdata coupling_$name.dat admittance\nquit 0\n.endc\n.end\n"
+            simulate coupling_$name $text
+            record coupling $bias $side coupling_$name.dat
+
+            # Small-signal admittance at the bias point
+            set nodes [port_nodes $ports [list $gate g]]
+            set text [deck_head "varactor admittance, bias $bias, side $side"]
+            append text $sub "\nxvar [join $nodes { }] model_var_$name\n"
+            append text "vtank $tank 0 dc $vddv ac 1\nvbias $bias 0 $level\nvctrl vctrl 0 0.9\n"
+            append text [fill_ports $portNodes $driven $vddv]
+            append text [control_head]
+            foreach control $controls {
+                set file [format "varactor_ac_%s_%.2f.dat" $name $control]
+                append text "alter vctrl dc = $control\nac lin 1 $tankFrequency $tankFrequency\n"
+                append text "let admittance = -i(vtank)\nwrdata $file admittance\n"
+                record varactor_ac $bias $side $control $file
+            }
+            append text "quit 0\n.endc\n.end\n"
+            simulate varactor_ac_$name $text
         }
-        append text "quit 0\n.endc\n.end\n"
-        simulate varactor_ac_$side $text
+    }
+}
+
+# Deck nodes of subcircuit ports
+# VSS is ground, and a port named in the map takes its node.
+proc model::port_nodes {ports {map {}}} {
+    lmap port $ports {
+        if {[dict exists $map $port]} {
+            dict get $map $port
+        } elseif {$port eq "vss"} {
+            string cat 0
+        } else {
+            set port
+        }
     }
 }
 
@@ -506,16 +607,23 @@ proc model::python {args} {
 # Run the transistor tank and check that it started
 # The amplitude is read from the run's own waveform before any frequency, so
 # a tank that never started is reported as such and not as a missing edge.
+# A run that leaves no waveform fails here unless the tank run failed first.
 proc model::transistor_tank {code control} {
     variable startAmplitude
-    set name [format "tune_b%d_v%s" $code [string map {. p} $control]]
+    if {![info exists tank::window]} {
+        lo::fail "the tank bench defines no measurement window (tank::window)"
+    }
+    set name [tank::run_name $code $control]
     set failed [catch {tank::measure $code $control 1} result options]
     set data [file join $::env(SIGNOFF_DIR) $name tune.dat]
+    if {![file isfile $data] && !$failed} {
+        lo::fail "the tank run left no waveform $data"
+    }
     if {[file isfile $data]} {
         set waveform [lo::read_data $data time {tank}]
         set time [dict get $waveform time]
         set stop [lindex $time end]
-        set swing [lo::swing $time [dict get $waveform tank] [expr {$stop - 12e-9}] $stop]
+        set swing [lo::swing $time [dict get $waveform tank] [expr {$stop - $tank::window}] $stop]
         set amplitude [expr {$swing / 2.0}]
         puts [format "model: transistor tank amplitude %.3f V" $amplitude]
         if {!($amplitude >= $startAmplitude)} {

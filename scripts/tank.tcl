@@ -8,6 +8,16 @@ namespace eval tank {
     variable ratioTolerance 0.001
     variable bandPeak {}
 
+    # Run length and measurement window
+    # Every run starts from the operating point with the chain enabled, so no
+    # power-up kick is left on VVAR when the window opens. The tank reaches its
+    # amplitude from the noise kick within about 5 ns.
+    variable stop 16e-9
+    variable window 6e-9
+
+    # Control voltage at which band codes are compared
+    variable centreControl 0.85
+
     # Supplies, bias current and the chain's loads, shared with the model bench
     variable supplyLines {* Supplies and bias current
 vdd vdd 0 @VDD@
@@ -43,12 +53,12 @@ proc tank::write_deck {path code vctrl} {
     set template [string map [list @SUPPLY@ [string trimright $tank::supplyLines] @CHAIN@ [string trimright $tank::chainLines]] {
 @SUPPLY@
 
-* Enables with real edges
-vbias_en bias_en_source 0 pwl(0 0 0.5n 0 0.6n @VDD@)
+* Enables held on, divider released after the tank has started
+vbias_en bias_en_source 0 @VDD@
 rbias_en bias_en_source bias_en 100
-vvco_en vco_en_source 0 pwl(0 0 15n 0 15.1n @VDD@)
+vvco_en vco_en_source 0 @VDD@
 rvco_en vco_en_source vco_en 100
-vdiv_rst div_rst_source 0 pwl(0 0 15n 0 15.1n @VDD@ 30n @VDD@ 30.1n 0)
+vdiv_rst div_rst_source 0 pwl(0 @VDD@ 6n @VDD@ 6.1n 0)
 rdiv_rst div_rst_source div_rst 100
 
 * Static tuning inputs through their source resistance
@@ -71,6 +81,7 @@ ikick tp tn dc 0 trrandom(2 9.973p 0 1.3u 0)
 xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 vco
 xl tp tn vddv coil
 @CHAIN@
+@EXTRA@
 
 .control
 set num_threads=1
@@ -78,7 +89,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) v(xdut.xc.gi) v(xdut.xc.gib) v(xv.gp) v(xv.gn) v(vctrl)
 save v(xv.bandp0) v(xv.bandn0) v(xv.bandp1) v(xv.bandn1) v(xv.bandp2) v(xv.bandn2)
-tran 2p 60n 0 4p
+tran 2p @STOP@ 0 4p
 let tank = v(tp) - v(tn)
 let lo = v(xdut.xc.gi) - v(xdut.xc.gib)
 let gate = max(v(xv.gp), v(xv.gn)) - v(vctrl)
@@ -92,8 +103,27 @@ wrdata tune.dat tank lo gate bandp0 bandn0 bandp1 bandn1 bandp2 bandn2
 quit 0
 .endc
 .end}]
-    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2] $template]
+    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2 @STOP@ $tank::stop \
+        @EXTRA@ [extra_lines]] $template]
     close $channel
+}
+
+# Add capacitance on each tank side for a margin run
+# TANK_EXTRA_CAP, in farads, is set only by the margin run outside CI.
+proc tank::extra_lines {} {
+    if {![info exists ::env(TANK_EXTRA_CAP)]} {
+        return ""
+    }
+    set extra $::env(TANK_EXTRA_CAP)
+    if {![string is double -strict $extra] || $extra < 0} {
+        lo::fail "TANK_EXTRA_CAP must be a capacitance in farads, got '$extra'"
+    }
+    return "* Margin for parasitics not yet drawn\ncextra_p tp 0 $extra\ncextra_n tn 0 $extra"
+}
+
+# Folder name of one tank run
+proc tank::run_name {code vctrl} {
+    return [format "tune_b%d_v%s" $code [string map {. p} [format %.3f $vctrl]]]
 }
 
 # Simulate one code and control voltage
@@ -105,7 +135,8 @@ proc tank::measure {code vctrl divided} {
     variable bandNodes
     variable ratioTolerance
     variable bandPeak
-    set name [format "tune_b%d_v%s" $code [string map {. p} $vctrl]]
+    variable window
+    set name [run_name $code $vctrl]
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     write_deck $deck $code $vctrl
     puts "running band code $code at VCTRL $vctrl V"
@@ -125,7 +156,7 @@ proc tank::measure {code vctrl divided} {
     set data [lo::read_data [file join $folder tune.dat] time [list tank lo gate {*}$bandNodes]]
     set time [dict get $data time]
     set stop [lindex $time end]
-    set start [expr {$stop - 12e-9}]
+    set start [expr {$stop - $window}]
 
     # Read the tank, the varactor and the band bank
     set vco [lo::frequency $time [dict get $data tank] $start $stop 0.0 0.05]
@@ -158,11 +189,23 @@ proc tank::measure {code vctrl divided} {
 
 # Estimate the band code that puts the LO at a target
 # The tank runs at both ends of the bank, and the code follows from 1/f^2,
-# which is linear in the switched capacitance.
+# which is linear in the switched capacitance. The estimate is fractional.
+proc tank::code_estimate {vctrl target} {
+    set highest [expr {[dict get [measure 0 $vctrl 0] vco] / 2.0}]
+    set lowest [expr {[dict get [measure 7 $vctrl 0] vco] / 2.0}]
+    return [code_from $highest $lowest $target]
+}
+
+# Fractional code from the LO of codes 0 and 7
+proc tank::code_from {highest lowest target} {
+    if {!($highest > $lowest && $lowest > 0)} {
+        lo::fail "code 0 must give a higher LO than code 7, got $highest and $lowest Hz"
+    }
+    set perCode [expr {(1.0 / $lowest**2 - 1.0 / $highest**2) / 7.0}]
+    return [expr {(1.0 / $target**2 - 1.0 / $highest**2) / $perCode}]
+}
+
+# Nearest band code to a fractional estimate
 proc tank::estimate_code {vctrl target} {
-    set lowest [expr {[dict get [measure 0 $vctrl 0] vco] / 2.0}]
-    set highest [expr {[dict get [measure 7 $vctrl 0] vco] / 2.0}]
-    set perCode [expr {(1.0 / $highest**2 - 1.0 / $lowest**2) / 7.0}]
-    set estimate [expr {round((1.0 / $target**2 - 1.0 / $lowest**2) / $perCode)}]
-    return [expr {max(0, min(7, $estimate))}]
+    return [expr {max(0, min(7, round([code_estimate $vctrl $target])))}]
 }

@@ -22,7 +22,8 @@ proc write_wake_deck {path code} {
         {^\.include \.\./circuits/hohlo\.sp$} $cells \
         {^\.include seq_cosim\.inc$} [include_text [file join $benches seq_cosim.inc]] \
         {^\.include fixtures\.inc$} [include_text [file join $benches fixtures.inc]] \
-        {^\.param band_code=\d+$} ".param band_code=$code"]
+        {^\.param band_code=\d+$} ".param band_code=$code" \
+        {^vctrl vctrl_source 0 [0-9.]+$} "vctrl vctrl_source 0 $tank::centreControl"]
     foreach {pattern text} $replacements {
         set lines [split $template \n]
         set index [lsearch -regexp $lines $pattern]
@@ -49,8 +50,8 @@ lo::run {
     lo::command_start
     lo::environment SIGNOFF_VDD
 
-    # Pick the band code nearest the band centre at 0.9 V
-    set code [tank::estimate_code 0.9 $target]
+    # Pick the band code nearest the band centre at the centre control voltage
+    set code [tank::estimate_code $tank::centreControl $target]
     puts "band code $code for the wake run"
 
     # Run the whole circuit

@@ -21,6 +21,56 @@ def load_tank_case():
         return json.load(handle)
 
 
+def constant_section(bias, capacitance, coupling, conductance):
+    """Varactor section of a constant capacitance on both sides at two controls."""
+    gates = np.round(np.arange(bias - 1.0, bias + 1.0005, 0.01), 6)
+    side = {"coupling_f": coupling, "charge_c": [(capacitance * (gates - bias)).tolist()] * 2,
+            "conductance_s": [conductance] * 2}
+    return {"bias_v": bias, "gate_v": gates.tolist(), "p": side, "n": dict(side)}
+
+
+def write_columns(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<17}" for name in names) + "\n")
+        for row in rows:
+            handle.write("".join(f" {value: .10e}" for value in row) + "\n")
+
+
+def write_section_blocks(folder, sections, controls=(0.5, 1.0), frequency=5e9):
+    """Varactor block files of constant-capacitance sections, as the bench writes them.
+
+    Each section maps its bias node to a bias level, a capacitance, a
+    coupling capacitance and a conductance.
+    """
+    omega = 2.0 * math.pi * frequency
+    lines = ["setting corner test", "operating operating.dat"]
+    names = ["vvar", "vddv", "vb", "nbias", "tail"]
+    values = [1.0, 1.8, 0.6, 1.0, 0.002]
+    for name, (bias, capacitance, coupling, conductance) in sections.items():
+        names.append(f"bias_{name}")
+        values.append(bias)
+        for side in "pn":
+            time = np.linspace(0.0, 100e-9, 201)
+            voltage = bias - 1.0 + 2.0 * time / 100e-9
+            current = np.full(len(time), capacitance * 2.0 / 100e-9)
+            write_columns(os.path.join(folder, f"coupling_{name}_{side}.dat"),
+                          ["frequency", "admittance", "admittance"], [(frequency, 0.0, omega * coupling)])
+            lines.append(f"coupling {name} {side} coupling_{name}_{side}.dat")
+            for control in controls:
+                ramp = f"varactor_{name}_{side}_{control:.2f}.dat"
+                write_columns(os.path.join(folder, ramp), ["time", "voltage", "current"],
+                              zip(time, voltage, current))
+                small = f"varactor_ac_{name}_{side}_{control:.2f}.dat"
+                write_columns(os.path.join(folder, small), ["frequency", "admittance", "admittance"],
+                              [(frequency, conductance, omega * capacitance)])
+                lines.append(f"varactor {name} {side} {control} {ramp}")
+                lines.append(f"varactor_ac {name} {side} {control} {small}")
+    write_columns(os.path.join(folder, "operating.dat"), names, [values])
+    with open(os.path.join(folder, "manifest.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return omega
+
+
 def square_switch(on_conductance):
     """Switch that conducts a fixed amount above 0.5 V on the gate."""
     gates = np.round(np.arange(-1.0, 2.05, 0.1), 6)
@@ -112,8 +162,9 @@ class TankTest(unittest.TestCase):
     def test_losses_beyond_gain(self):
         print("tank: a loss above the pair's gain does not start")
         parameters = load_tank_case()
-        parameters["varactor"]["p"]["conductance_s"] = [1e-2, 1e-2]
-        parameters["varactor"]["n"]["conductance_s"] = [1e-2, 1e-2]
+        section = parameters["varactor"]["sections"]["vvar"]
+        section["p"]["conductance_s"] = [1e-2, 1e-2]
+        section["n"]["conductance_s"] = [1e-2, 1e-2]
         with self.assertRaises(model.ModelError):
             model.Tank(parameters).solve(0, 0.5)
 
@@ -153,6 +204,106 @@ class TankTest(unittest.TestCase):
         self.assertEqual(model.nearest_code(rows, 0.9, 2.46e9)["band_code"], 3)
         with self.assertRaises(model.ModelError):
             model.nearest_code(rows, 1.6, 2.44e9)
+
+
+class VaractorSectionTest(unittest.TestCase):
+
+    def test_two_sections_add(self):
+        print("sections: 200 fF and 100 fF behind 1 pF, each side in series, add across the tank")
+        parameters = load_tank_case()
+        parameters["varactor"]["sections"] = {"vvar": constant_section(1.0, 200e-15, 1e-12, 4e-4),
+                                              "vvarl": constant_section(0.6, 100e-15, 1e-12, 2e-4)}
+        tank = model.Tank(parameters)
+        capacitance, conductance = tank.varactor(0.5, 0.4)
+        omega = tank.omega
+        expected = 0j
+        for small, loss in ((200e-15, 4e-4), (100e-15, 2e-4)):
+            side = complex(loss, omega * model.series(1e-12, small))
+            expected += model.series(side, side)
+        self.assertAlmostEqual(capacitance / (expected.imag / omega), 1.0, places=6)
+        self.assertAlmostEqual(conductance / expected.real, 1.0, places=9)
+
+    def test_split_section_tunes_alike(self):
+        print("sections: one section split into two halves tunes exactly as before")
+        whole = model.Tank(load_tank_case()).solve(3, 0.5)
+        parameters = load_tank_case()
+        section = parameters["varactor"]["sections"].pop("vvar")
+        for side in "pn":
+            section[side]["coupling_f"] /= 2.0
+            section[side]["charge_c"] = (np.array(section[side]["charge_c"]) / 2.0).tolist()
+            section[side]["conductance_s"] = [value / 2.0 for value in section[side]["conductance_s"]]
+        parameters["varactor"]["sections"] = {"vvar": section, "vvarl": section}
+        split = model.Tank(parameters).solve(3, 0.5)
+        self.assertAlmostEqual(split["c_varactor_f"] / whole["c_varactor_f"], 1.0, places=9)
+        self.assertAlmostEqual(split["f_vco_hz"] / whole["f_vco_hz"], 1.0, places=9)
+
+    def test_section_without_side(self):
+        print("sections: a section without its n side, and no section at all")
+        parameters = load_tank_case()
+        del parameters["varactor"]["sections"]["vvar"]["n"]
+        with self.assertRaises(model.ModelError):
+            model.Tank(parameters)
+        parameters = load_tank_case()
+        parameters["varactor"]["sections"] = {}
+        with self.assertRaises(model.ModelError):
+            model.Tank(parameters)
+
+    def test_section_fit(self):
+        print("sections: two sections fitted from block files keep their own bias and capacitance")
+        with tempfile.TemporaryDirectory() as folder:
+            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
+                                                  "vvarl": (0.66, 100e-15, 0.8e-12, 2e-4)})
+            varactor = model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
+        self.assertEqual(varactor["control_v"], [0.5, 1.0])
+        self.assertEqual(sorted(varactor["sections"]), ["vvar", "vvarl"])
+        for name, bias, capacitance, coupling in (("vvar", 1.1, 200e-15, 1e-12), ("vvarl", 0.66, 100e-15, 0.8e-12)):
+            section = varactor["sections"][name]
+            self.assertAlmostEqual(section["bias_v"], bias)
+            gates = np.array(section["gate_v"])
+            self.assertLess(gates[0], bias)
+            self.assertGreater(gates[-1], bias)
+            for side in "pn":
+                slope = np.gradient(np.array(section[side]["charge_c"][1]), gates)
+                self.assertAlmostEqual(float(np.mean(slope)) / capacitance, 1.0, places=6)
+                self.assertAlmostEqual(section[side]["coupling_f"] / coupling, 1.0, places=9)
+
+    def test_missing_section_file(self):
+        print("sections: a section's ramp file that is not there")
+        with tempfile.TemporaryDirectory() as folder:
+            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
+                                                  "vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
+            os.remove(os.path.join(folder, "varactor_vvarl_n_1.00.dat"))
+            with self.assertRaises(model.ModelError):
+                model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
+
+    def test_garbled_section_file(self):
+        print("sections: a garbled line in a section's admittance file")
+        with tempfile.TemporaryDirectory() as folder:
+            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
+                                                  "vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
+            with open(os.path.join(folder, "varactor_ac_vvarl_p_0.50.dat"), "a") as handle:
+                handle.write(" 5.0e9 nan? 1.0e-3\n")
+            with self.assertRaises(model.ModelError):
+                model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
+
+    def test_section_entries_incomplete(self):
+        print("sections: a side's manifest entries missing, and a bias missing from the operating point")
+        with tempfile.TemporaryDirectory() as folder:
+            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
+                                                  "vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
+            path = os.path.join(folder, "manifest.txt")
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+            with open(path, "w") as handle:
+                handle.write("\n".join(line for line in lines if not line.startswith("varactor vvarl n")) + "\n")
+            with self.assertRaises(model.ModelError):
+                model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
+        with tempfile.TemporaryDirectory() as folder:
+            omega = write_section_blocks(folder, {"vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
+            write_columns(os.path.join(folder, "operating.dat"), ["vvar", "vddv", "vb", "nbias", "tail"],
+                          [(1.0, 1.8, 0.6, 1.0, 0.002)])
+            with self.assertRaises(model.ModelError):
+                model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
 
 
 class QuadTest(unittest.TestCase):

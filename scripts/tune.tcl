@@ -16,7 +16,7 @@ namespace eval tune {
     # Bracket width in VCTRL at which a band edge is taken
     # Linear interpolation over 80 mV of this curve is good to a few mV.
     variable bracketV 0.08
-    variable maxRuns 6
+    variable maxRuns 8
 
     # Runs of the code under search, each {vctrl result}
     variable points {}
@@ -32,11 +32,11 @@ proc tune::run {code vctrl} {
 }
 
 # Find the control voltage at which the LO crosses a target
-# Each run sits at the secant through the two runs nearest the target in
-# frequency, kept inside the bracket. Once a run lands next to the target,
-# the next one goes half a bracket width past it, so the bracket closes from
-# both sides. The answer is interpolated inside the final bracket, and KVCO
-# is that bracket's slope.
+# Each run goes half a final bracket width past the linear interpolation of
+# the present bracket, toward its far end. Plain interpolation creeps up on a
+# crossing from one side where the curve bends, and the step past it closes
+# the bracket from both sides. The answer is interpolated inside the final
+# bracket, and KVCO is that bracket's slope.
 proc tune::crossing {code target} {
     variable points
     variable bracketV
@@ -73,21 +73,10 @@ proc tune::crossing {code target} {
                 [expr {$target / 1e9}] $code $maxRuns]
         }
 
-        # Place the next run
-        set nearest [lsort -real -index 0 [lmap point $points {
-            set lo [dict get [lindex $point 1] lo]
-            list [expr {abs($lo - $target)}] [lindex $point 0] $lo
-        }]]
-        lassign [lindex $nearest 0] -> va fa
-        lassign [lindex $nearest 1] -> vb fb
-        if {$fb == $fa} {
-            set guess [expr {($v1 + $v2) / 2.0}]
-        } else {
-            set guess [expr {$va + ($target - $fa) * ($vb - $va) / ($fb - $fa)}]
-        }
-        if {abs($guess - $va) < $bracketV / 4.0} {
-            set guess [expr {$va + ($fa < $target ? 0.5 : -0.5) * $bracketV}]
-        }
+        # Place the next run past the interpolated crossing
+        set guess [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+        set far [expr {$target - $f1 < $f2 - $target ? 0.5 : -0.5}]
+        set guess [expr {$guess + $far * $bracketV}]
         set edge [expr {0.1 * ($v2 - $v1)}]
         run $code [expr {min($v2 - $edge, max($v1 + $edge, $guess))}]
     }

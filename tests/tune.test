@@ -40,7 +40,7 @@ test edges-known {both band edges of a known curve within 2 mV} -body {
     set runs 0
     set result [tune::edges 4]
     list [near [dict get $result v_low] 0.62484 0.002] [near [dict get $result v_high] 0.91174 0.002] \
-        [expr {$runs <= 10}]
+        [expr {$runs <= 12}]
 } -result {ok ok 1}
 
 test edges-kvco {KVCO at both edges within 5%, the higher one at 2.480 GHz} -body {

@@ -45,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.gi) v(xdut.gib) v(xdut.gq) v(xdut.gqb) v(vb) v(rst)
 * Steps of at most 8 ps, 25 to the clock period, as in the quadrature bench
-tran 2p 45n 0 8p
+tran 2p 45.0037n 0 8p
 let gi = v(xdut.gi)
 let gib = v(xdut.gib)
 let gq = v(xdut.gq)

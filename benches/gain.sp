@@ -14,7 +14,7 @@ set wr_vecnames
 save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn)
 * Steps of at most 8 ps, 25 to the clock period, gave the gains of 4 ps steps
 * within 0.01 dB at ss_cold, in half the time
-tran 2p 160n 0 8p
+tran 2p 160.0037n 0 8p
 let rfp = v(rfp)
 let rfn = v(rfn)
 let ip = v(ip)

@@ -14,7 +14,7 @@ set wr_vecnames
 save v(xrfp.mid) v(xrfn.mid)
 * Steps of at most 8 ps, 25 to the clock period, gave the leakage of 4 ps steps
 * within 0.02 dB at ss_cold, in half the time
-tran 2p 70n 0 8p
+tran 2p 70.0037n 0 8p
 let rfp = v(xrfp.mid)
 let rfn = v(xrfn.mid)
 wrdata leak.dat rfp rfn

@@ -45,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vdd) i(vibias) i(vseq)
 * Leakage is steady from the second CLK32 period on
-tran 20p 126n 0 100p
+tran 20p 126.037n 0 100p
 let idd = -i(vdd)
 let ibias = i(vibias)
 let iseq = -i(vseq)

@@ -13,8 +13,10 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.xc.gi) v(xdut.xc.gib) v(xdut.xc.gq) v(xdut.xc.gqb) v(xdut.vb) v(xdut.rsti)
 * Steps of at most 8 ps, 25 to the clock period, gave the phase of 4 ps steps
-* within 0.001 deg and the duty cycles within 0.2% at ss_cold, in half the time
-tran 2p 78n 0 8p
+* within 0.001 deg and the duty cycles within 0.2% at ss_cold, in half the time.
+* The stop time is kept off a multiple of the step, because two mismatch
+* samples that stopped at 78 ns ended there with a too-small timestep.
+tran 2p 78.0037n 0 8p
 let gi = v(xdut.xc.gi)
 let gib = v(xdut.xc.gib)
 let gq = v(xdut.xc.gq)

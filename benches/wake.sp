@@ -15,9 +15,9 @@ vpd pd_source 0 pwl(0 {vdd} 125.1497n {vdd} 125.2497n 0)
 rpd pd_source pd 100
 
 * Static tuning inputs
-* The wake script sets the band code from its tuning runs at this corner.
+* The wake script sets the band code and VCTRL from its tank runs at this corner.
 .param band_code=4
-vctrl vctrl_source 0 0.9
+vctrl vctrl_source 0 0.85
 rctrl vctrl_source vctrl 1k
 vband0 band0_source 0 {vdd * (band_code - 2 * floor(band_code / 2))}
 rband0 band0_source band0 1k
@@ -54,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(lo_ready) v(xdut.div_rst) v(xdut.xc.xc.li) v(xdut.xc.xc.lib) v(xdut.xc.xc.lq) v(xdut.xc.xc.lqb) v(xdut.xc.xc.gi) v(xdut.xc.xc.gib) v(xdut.xc.xc.gq) v(xdut.xc.xc.gqb) v(xdut.tp) v(xdut.tn) i(vdd) v(xdut.xc.vb) v(xdut.vddv) v(xdut.xc.vddd) v(xdut.xc.vddb) v(ibias) v(xdut.xc.rsti) @m.xdut.xv.xm3.msky130_fd_pr__nfet_01v8[id]
-tran 2p 390n 0 5p
+tran 2p 390.0037n 0 8p
 let pd = v(pd)
 let ready = v(lo_ready)
 let rst = v(xdut.div_rst)

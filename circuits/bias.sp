@@ -28,7 +28,7 @@ XP1 PG PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 
 * is held at low impedance and decoupled.
 XP2 VVAR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten fingers, 200 uA
 XRV VVAR VVAR VMID VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ varactor's length and type, so its threshold tracks the varactor's
-XRM VMID VSS VSS sky130_fd_pr__res_high_po w=0.69 l=7.5 $ about 3.7 kohm, VMID near 0.6 V puts the tuning slope mid-range
+XRM VMID VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.4 $ about 4.1 kohm, VMID near 0.75 V at tt puts the tuning slope mid-range
 XCV VVAR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5 pF takes the power-up kick
 
 * Bias the divider clock switches from an lvt replica

@@ -29,14 +29,14 @@ XRB VVARL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60 $ about 29 kohm, ratio 0
 XCL VVARL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.7 pF holds VVARL against the gate charge
 
 * Tune with inversion-mode varactors in two staggered sections
-XM4 VCTRL GP VCTRL VSS sky130_fd_pr__nfet_01v8 w=58 l=0.5 nf=6 ad=8.41 as=11.21 pd=59.74 ps=79.66 $ high section, both sections give near 230 MHz per code at tt
-XM5 VCTRL GN VCTRL VSS sky130_fd_pr__nfet_01v8 w=58 l=0.5 nf=6 ad=8.41 as=11.21 pd=59.74 ps=79.66 $ matched to XM4
-XM6 VCTRL GPL VCTRL VSS sky130_fd_pr__nfet_01v8 w=58 l=0.5 nf=6 ad=8.41 as=11.21 pd=59.74 ps=79.66 $ low section, same device as the high one
-XM7 VCTRL GNL VCTRL VSS sky130_fd_pr__nfet_01v8 w=58 l=0.5 nf=6 ad=8.41 as=11.21 pd=59.74 ps=79.66 $ matched to XM6
+XM4 VCTRL GP VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ high section, both sections give about 210 MHz per code at tt
+XM5 VCTRL GN VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ matched to XM4
+XM6 VCTRL GPL VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ low section, same device as the high one
+XM7 VCTRL GNL VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ matched to XM6
 
 * Add the fixed tank capacitance
-XC3 TP TN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ centres the bank, ss_cold near code 1.3 and the low-C corners near 5.6
-XC4 TN TP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ reversed copy of XC3 for symmetric plate parasitics
+XC3 TP TN sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ centres the bank between code 1.6 at ss_cold and 5.8 at ss_cold_lowrc
+XC4 TN TP sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ reversed copy of XC3 for symmetric plate parasitics
 
 * Lower the frequency with each high band bit
 * Each band node sits at 0.6 VDDV on its own poly divider, so an open switch stays

@@ -12,7 +12,7 @@ namespace eval tank {
     # Every run starts from the operating point with the chain enabled, so no
     # power-up kick is left on VVAR when the window opens. The tank reaches its
     # amplitude from the noise kick within about 5 ns.
-    variable stop 16e-9
+    variable stop 16.0037e-9
     variable window 6e-9
 
     # Control voltage at which band codes are compared
@@ -203,6 +203,12 @@ proc tank::code_from {highest lowest target} {
     }
     set perCode [expr {(1.0 / $lowest**2 - 1.0 / $highest**2) / 7.0}]
     return [expr {(1.0 / $target**2 - 1.0 / $highest**2) / $perCode}]
+}
+
+# LO of one band code from the LO of codes 0 and 7
+proc tank::code_lo {highest lowest code} {
+    set perCode [expr {(1.0 / $lowest**2 - 1.0 / $highest**2) / 7.0}]
+    return [expr {1.0 / sqrt(1.0 / $highest**2 + $code * $perCode)}]
 }
 
 # Nearest band code to a fractional estimate

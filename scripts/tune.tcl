@@ -136,7 +136,7 @@ lo::run {
     # A higher code adds capacitance and moves the band up in VCTRL.
     set best [tune::edges $code]
     set next [expr {$code + [dict get $best lean]}]
-    if {[dict get $best margin] < 0.15 && $next >= 0 && $next <= 7} {
+    if {[dict get $best margin] < 0.25 && $next >= 0 && $next <= 7} {
         set other [tune::edges $next]
         if {[dict get $other margin] > [dict get $best margin]} {
             set best $other

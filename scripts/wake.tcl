@@ -4,10 +4,13 @@ source [file join [file dirname [info script]] tank.tcl]
 
 set target 2.440e9
 
+# In-band KVCO that sets the wake VCTRL, the middle of the tuning runs' range
+set kvco 200e6
+
 # Write the wake deck for one band code
 # The bench deck is pasted with its includes resolved, because a command
 # bench takes its cells from the sign-off netlist and not from circuits/.
-proc write_wake_deck {path code} {
+proc write_wake_deck {path code control} {
     set benches [file join $tank::root benches]
     set channel [open [file join $benches wake.sp]]
     set template [read $channel]
@@ -23,7 +26,7 @@ proc write_wake_deck {path code} {
         {^\.include seq_cosim\.inc$} [include_text [file join $benches seq_cosim.inc]] \
         {^\.include fixtures\.inc$} [include_text [file join $benches fixtures.inc]] \
         {^\.param band_code=\d+$} ".param band_code=$code" \
-        {^vctrl vctrl_source 0 [0-9.]+$} "vctrl vctrl_source 0 $tank::centreControl"]
+        {^vctrl vctrl_source 0 [0-9.]+$} "vctrl vctrl_source 0 [format %.4f $control]"]
     foreach {pattern text} $replacements {
         set lines [split $template \n]
         set index [lsearch -regexp $lines $pattern]
@@ -51,12 +54,19 @@ lo::run {
     lo::environment SIGNOFF_VDD
 
     # Pick the band code nearest the band centre at the centre control voltage
-    set code [tank::estimate_code $tank::centreControl $target]
-    puts "band code $code for the wake run"
+    set highest [expr {[dict get [tank::measure 0 $tank::centreControl 0] vco] / 2.0}]
+    set lowest [expr {[dict get [tank::measure 7 $tank::centreControl 0] vco] / 2.0}]
+    set code [expr {max(0, min(7, round([tank::code_from $highest $lowest $target])))}]
+
+    # Set VCTRL where that code puts the LO at the band centre, as a PLL would
+    # The code step leaves the LO up to 30 MHz off the centre at 0.85 V.
+    set predicted [tank::code_lo $highest $lowest $code]
+    set control [expr {max(0.4, min(1.3, $tank::centreControl + ($target - $predicted) / $kvco))}]
+    puts [format "band code %d at VCTRL %.3f V for the wake run" $code $control]
 
     # Run the whole circuit
     set deck [file join $::env(SIGNOFF_DIR) wake.sp]
-    write_wake_deck $deck $code
+    write_wake_deck $deck $code $control
     puts "running the wake transient"
     if {[catch {exec ngspice -b $deck >& [file join $::env(SIGNOFF_DIR) wake.log]} message]} {
         lo::fail "ngspice failed on the wake deck: $message"
@@ -74,4 +84,5 @@ lo::run {
     }
     puts $figures
     lo::figure band_code $code
+    lo::figure vctrl_v $control
 }

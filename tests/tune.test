@@ -91,6 +91,11 @@ test code-from-known {fractional code of a target from codes 0 and 7} -body {
     near [tank::code_from 2.8e9 2.2e9 2.44e9] [expr {7.0 * (1 / 2.44**2 - 1 / 2.8**2) / (1 / 2.2**2 - 1 / 2.8**2)}] 1e-9
 } -result ok
 
+test code-lo-ends {codes 0 and 7 give back their own LO, and a code between lies between} -body {
+    list [near [tank::code_lo 2.8e9 2.2e9 0] 2.8e9 1.0] [near [tank::code_lo 2.8e9 2.2e9 7] 2.2e9 1.0] \
+        [near [tank::code_from 2.8e9 2.2e9 [tank::code_lo 2.8e9 2.2e9 3]] 3.0 1e-9]
+} -result {ok ok ok}
+
 test code-from-order {codes 0 and 7 given the wrong way round fail} -body {
     string match "failed:*code 0 must give a higher LO*" [failure {tank::code_from 2.2e9 2.8e9 2.44e9}]
 } -result 1

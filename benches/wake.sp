@@ -54,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(lo_ready) v(xdut.div_rst) v(xdut.xc.xc.li) v(xdut.xc.xc.lib) v(xdut.xc.xc.lq) v(xdut.xc.xc.lqb) v(xdut.xc.xc.gi) v(xdut.xc.xc.gib) v(xdut.xc.xc.gq) v(xdut.xc.xc.gqb) v(xdut.tp) v(xdut.tn) i(vdd) v(xdut.xc.vb) v(xdut.vddv) v(xdut.xc.vddd) v(xdut.xc.vddb) v(ibias) v(xdut.xc.rsti) @m.xdut.xv.xm3.msky130_fd_pr__nfet_01v8[id]
-tran 2p 390.0037n 0 8p
+tran 2p 360.0037n 0 8p
 let pd = v(pd)
 let ready = v(lo_ready)
 let rst = v(xdut.div_rst)

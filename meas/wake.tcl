@@ -90,6 +90,9 @@ lo::run {
         lo::fail "the final VCO tail current is not positive"
     }
     lo::figure tail_rst_pct [expr {100.0 * [lo::value_at $time $itail $releaseTime] / $finalTail}]
+
+    # Average the supply current over the last 10 ns of the divider reset
+    lo::figure idd_reset_ma [expr {1e3 * [lo::average $time [dict get $data idd] [expr {$releaseTime - 10e-9}] $releaseTime]}]
     set vb [dict get $data vb]
     set vbReady [lo::average $time $vb $start $stop]
     lo::figure vb_err_mv [expr {1e3 * ($vbReady - [lo::average $time $vb $tailStart $runEnd])}]

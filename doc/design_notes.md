@@ -23,3 +23,12 @@
 - The model's first fixed tank capacitance came from a small-signal AC run of the tank at its operating point. It put the divided LO 1.06% below the transistor transient at tt (band code 4, VCTRL = 0.9 V), because the pair and the buffer lose about 14 fF differential under the real swing. The model bench now drives the fixed part of the tank with sines of 0.2 to 1.2 V and takes the capacitance at the amplitude where the pair's negative conductance cancels the losses. The error is then 0.11 to 0.15% at the five corners.
 - A first planted circuit fault drew every band-bank unit at 4.5 um in place of 5.5 um. No row caught it, because the tuning search moved to another code (code 7 at ff_hot_low, with 2.358 to 2.583 GHz). The planted fault now draws the fixed tank capacitors one size too large, which leaves even code 0 below 2.480 GHz at ss_cold.
 - The stock flow's Verilog reader stopped on the `$_DLATCH_PN0_` cell of the clock gate. The flow script gives it a run-time module that maps the cell onto sky130_fd_sc_hd__dlrtp_1, the same latch that `make sequencer` maps it to. The RTL is unchanged.
+- In the chosen code the LO crossed 2.400 and 2.480 GHz at VCTRL 0.30 to 0.79 V, with a KVCO of about 500 MHz/V in band and 5 MHz/V above 1.1 V. The varactor gates sat at VVAR, 200 uA into a poly resistor, so the C-V step fell near VVAR less the varactor threshold (about 0.6 V at tt) and moved with the poly and the threshold, and one varactor gave three times the span that a code needs. VVAR is now a varactor-type replica's gate-source voltage above VMID (200 uA into 3.7 kohm), so the step tracks the threshold. The varactor is two sections of 58 um a side, the second biased at 0.6 VVAR from a divider inside the VCO, so their steps add to one broad slope. In `signoff sim` tune runs the band lies between 0.52 and 0.90 V at ss_cold and ss_cold_lowrc with a KVCO of 140 to 222 MHz/V at the band edges.
+- At ss_cold, where the high poly corner asks VVAR for about 1.67 V, the PMOS source runs out of headroom near 1.46 V, so VVAR does not track there and the slope sits about 0.2 V lower than at tt. The window margin at ss_cold is 0.12 V. This was not mended, because a higher VVAR needs a supply above 1.62 V.
+- A first re-centring of the bank cut the fixed tank capacitors from 6.4 to 5.6 um to move the chosen codes down, and the bank bench's centre code rose to 7.5 to 8.6 at the fast and low-capacitance corners. Less capacitance raises the LO, so it takes a higher code to bring it back to 2.44 GHz. The capacitors are now 6.9 um squares, and the centre code runs from 1.43 at ss_cold to 5.64 at ss_cold_lowrc.
+- Tank runs that started with the power-up edges read the LO 5 to 10 MHz higher at low VCTRL than runs that started from the operating point. The VCO rail's rise kicks charge through the coupling capacitors into VVAR and VVARL, which settle with time constants near 20 ns and were still settling when the 60 ns runs measured. Every tank run now starts from the operating point with the chain enabled, and the wake bench covers the power-up. The runs are also a quarter as long.
+- The band-edge search first took the secant through the two runs nearest the target. On the flat top of the tt curve it crept up on 2.480 GHz from below (0.90, 0.95, 0.99 V) and stopped unbracketed after six runs. Each run now goes half a bracket width past the interpolated crossing, so the bracket closes from both sides within three or four runs.
+- RSTI rode up to 2.068 V at ss, 1.98 V, -20 C, from VDDD's rise, the clock that keeps running in reset and the buf_4's release kick, all coupled through the reset devices into a net held at VDD. XE5 and XE6 now run from VDDD, a header drop below VDD, and 0.1 pF on RSTI keeps the ripple inside that drop. The quad bench gives 1.963 V there.
+- The model's P1dB read about 2 dB above a transistor sweep of the gain bench at tt (+7.41 against +5.35 dBm from the available power). Its quad gate came from an ideal square driver, whose pulses are sharper and about 50 mV higher than the drawn drivers', and the model left out the RF source's series coil and the current of a pinched-off switch. The gate is now recorded from the chain's own run, and the coil and the channel integral are in the model, which gives +5.00 dBm.
+- The model's compression sweep stopped at +14 dBm, because the RF pins swung below the switch table's -1.4 V. The sweep now ends at +12 dBm, where the gain is already 4.8 dB down.
+- After the tank runs were renamed with three-decimal control voltages, the model bench looked for the transistor tank's waveform under the old name and skipped its start-up amplitude check without a word. The run name now comes from one procedure in the tank script, and a run that leaves no waveform fails.

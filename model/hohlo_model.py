@@ -16,6 +16,10 @@ class ModelError(Exception):
     pass
 
 
+class SwitchRangeError(ModelError):
+    pass
+
+
 # Bench terminations of the quads
 RF_SOURCE_OHMS = 50.0
 RF_SOURCE_HENRIES = 1e-9
@@ -485,7 +489,7 @@ class Switch:
         x = (np.asarray(gate) - self.gates[0]) / self.gate_step
         y = (np.asarray(channel) - self.channels[0]) / self.channel_step
         if np.any(x < 0) or np.any(x > len(self.gates) - 1) or np.any(y < 0) or np.any(y > len(self.channels) - 1):
-            raise ModelError("a quad switch leaves its simulated gate or channel range")
+            raise SwitchRangeError("a quad switch leaves its simulated gate or channel range")
         i = np.minimum(x.astype(int), len(self.gates) - 2)
         j = np.minimum(y.astype(int), len(self.channels) - 2)
         return i, j, x - i, y - j
@@ -625,7 +629,11 @@ def compression_sweep(switch, gate_wave, lo_frequency, hold_capacitance, powers=
     """Conversion gain against available input power."""
     powers = sweep_powers() if powers is None else np.asarray(powers, dtype=float)
     emf = np.array([emf_amplitude(power) for power in powers])
-    result = simulate_quads(switch, gate_wave, lo_frequency, emf, hold_capacitance, **options)
+    try:
+        result = simulate_quads(switch, gate_wave, lo_frequency, emf, hold_capacitance, **options)
+    except SwitchRangeError:
+        powers, emf, result = sweep_inside_table(switch, gate_wave, lo_frequency, hold_capacitance,
+                                                 powers, emf, options)
     rows = []
     for k, power in enumerate(powers):
         output = min(result["i_amplitude_v"][k], result["q_amplitude_v"][k])
@@ -640,6 +648,35 @@ def compression_sweep(switch, gate_wave, lo_frequency, hold_capacitance, powers=
         print(f"model: {power:6.1f} dBm in, conversion {row['conversion_db']:.3f} dB,"
               f" compression {row['compression_db']:.3f} dB", flush=True)
     return rows
+
+
+def sweep_inside_table(switch, gate_wave, lo_frequency, hold_capacitance, powers, emf, options):
+    """Run the sweep one power at a time up to the switch table's edge.
+
+    The sweep ends at the last power whose RF pins stay inside the table, and
+    only once the gain there has fallen 1 dB, so P1dB is still bracketed.
+    """
+    kept = []
+    results = []
+    for power, amplitude in zip(powers, emf):
+        try:
+            results.append(simulate_quads(switch, gate_wave, lo_frequency, np.array([amplitude]),
+                                          hold_capacitance, **options))
+        except SwitchRangeError:
+            if len(kept) < 2:
+                raise
+            gains = [20.0 * math.log10(min(r["i_amplitude_v"][0], r["q_amplitude_v"][0]) / e)
+                     for r, e in zip(results, kept)]
+            if gains[-1] - gains[0] > -1.0:
+                raise SwitchRangeError(f"the RF pins leave the switch table at {power:.1f} dBm,"
+                                       " before the gain falls 1 dB") from None
+            print(f"model: the sweep ends below {power:.1f} dBm, where the RF pins leave the switch table",
+                  flush=True)
+            break
+        kept.append(amplitude)
+    count = len(kept)
+    merged = {key: np.array([r[key][0] for r in results]) for key in results[0]}
+    return np.asarray(powers[:count], dtype=float), np.asarray(kept), merged
 
 
 def p1db(rows):

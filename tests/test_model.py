@@ -337,6 +337,25 @@ class QuadTest(unittest.TestCase):
         self.assertTrue(all(b < a for a, b in zip(compressions, compressions[1:])), compressions)
         self.assertLess(compressions[-1], -1.0)
 
+    def test_sweep_ends_at_table_edge(self):
+        print("quad: a sweep past the switch table ends at its edge once the gain is 1 dB down")
+        gates = np.round(np.arange(-1.0, 2.05, 0.05), 6)
+        channels = np.round(np.arange(-1.0, 1.05, 0.05), 6)
+        overdrive = np.maximum(gates[None, :] - channels[:, None] - 0.4, 0.0)
+        switch = model.Switch(gates, channels, 0.02 * overdrive + 1e-9)
+        rows = self.gain_db(switch, powers=(-30.0, 0.0, 3.0, 6.0, 10.0))
+        self.assertEqual([row["input_dbm"] for row in rows], [-30.0, 0.0, 3.0, 6.0])
+        self.assertLess(rows[-1]["compression_db"], -1.0)
+
+    def test_sweep_leaves_table_before_compression(self):
+        print("quad: a sweep that leaves the switch table before 1 dB of compression fails")
+        gates = np.round(np.arange(-1.0, 2.05, 0.05), 6)
+        channels = np.round(np.arange(-0.2, 0.25, 0.05), 6)
+        linear = 0.02 * np.maximum(gates[None, :] - 0.4, 0.0) + 0.0 * channels[:, None] + 1e-9
+        switch = model.Switch(gates, channels, linear)
+        with self.assertRaises(model.ModelError):
+            self.gain_db(switch, powers=(-30.0, -20.0, 0.0, 10.0))
+
     def test_source_coil(self):
         print("quad: 10 nH source coils before two quads of 2 kohm input each")
         options = dict(self.options, source_henries=10e-9, steps=256)

@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table tracks the findings of the design review of the plan (R1 to R12),
-the cases of its second reading (S1 and S2) and the review of the first
-landing (L1 to L9). For each one it gives the case that fails, the fix in the
+the cases of its second reading (S1 and S2), the review of the first
+landing (L1 to L9) and the review of the specification as built (T1 to T9). For each one it gives the case that fails, the fix in the
 circuit, logic or benches, and the run that covers it. Unless a row says
 otherwise, its figures come from the last whole
 ``signoff run signoff/hohlo.toml``, the run whose table the README gives. In
@@ -182,3 +182,76 @@ runs that each row names.
      - The d_cosim output bridges have 100 ps edges, as a kit flop's output has. The undershoot remained at -0.30 V with a bare LO_READY, because the buf_2 output was unloaded, so the wake bench now loads LO_READY with a receiver's inv_2 and 20 fF.
      - The wake bench prints ready_low_mv, and the project row wake_ready_undershoot holds it above -100 mV.
      - Made. The lowest LO_READY was -42.8 mV, at ss_cold and ss_cold_lowrc.
+
+Review of the specification as built
+------------------------------------
+
+The landed design, with every row met at the five corners, was read as a tank
+for the charge-pump PLL that is its later work. Figures in the failing cases
+come from the last whole run before these fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - T1
+     - In the chosen code the LO crosses 2.400 and 2.480 GHz at VCTRL 0.61 and 0.79 V at tt and 0.30 and 0.46 V at ss_cold_lowrc. KVCO is about 500 MHz/V in band and 5 MHz/V from 1.1 to 1.6 V, because the varactor gates sit at 200 uA into a poly resistor and one varactor spans three times what a code needs.
+     - VVAR is a varactor-type replica's gate-source voltage above VMID (``bias``), so the C-V step tracks the threshold and sits near VMID. The varactor is two sections of 62 um a side, the second biased at 0.6 VVAR, so the two steps add to one broad slope. The tune bench finds the VCTRL of 2.400 and 2.480 GHz in the chosen code to within a few mV, with KVCO at both, from tank runs that close a bracket from both sides (``tests/tune.test``).
+     - The tune bench at every corner. The project rows tune_band_low_control (0.4 V or more), tune_band_high_control (1.4 V or less) and tune_band_span (0.3 V or more).
+     - @T1@
+   * - T2
+     - About 40 fF of differential tank capacitance would leave ss_cold with no code that reaches 2.480 GHz. The coil model has no capacitance, and the tank wiring is 15 fF a side.
+     - The coil carries 56 fF across its ends (self-resonant near 15 GHz), and the tank wiring estimate is 40 fF a side, worked out in ``vco`` from the extracted lo_core's 0.29 fF per um of device. The fixed capacitors put the band centre between codes 1 and 6 at every corner.
+     - The project rows tune_spare_codes (chosen code 1 to 6) and bank_centre_code (the fractional code of 2.44 GHz at 0.85 V, 1 to 6). ``make crossings`` runs the tune bench with 50 fF more on each tank side at ss_cold and ff_hot.
+     - @T2@
+   * - T3
+     - The LO benches drive the buffer at 0.90 V differential peak, where the tank gives 0.545 to 0.621 V.
+     - ``benches/lo_drive.inc`` drives the buffer at 0.55 V differential peak (``lo_drive_diff``), below the smallest tank amplitude at any corner, and every bench that includes it prints lo_drive_diff_v. The buffer's loads went from 650 to 430 ohm with 2.2 mA, so its output pole into the divider coupling is above 2.5 GHz.
+     - The project row tank_amplitude_drive holds the smallest tank amplitude in the chosen code's tuning runs at 0.55 V or more. The locked quadrature, mismatch, gain and leakage rows at their corners, and ``make quad-mismatch``.
+     - @T3@
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - T4
+     - The divider reset draws 2.9 mA more than running at tt, and the datasheet does not say so.
+     - The wake bench prints idd_reset_ma over the last 10 ns of the reset, and the datasheet gives it.
+     - The wake bench at every corner.
+     - @T4@
+   * - T5
+     - Duty cycle and I/Q overlap at the quads are not measured.
+     - The quad bench prints each gate's share of the period above VB (``lo::share_above``) and the largest I/Ib and I/Q overlaps (``lo::largest_overlap``), with their own tests.
+     - The quad bench at every corner.
+     - @T5@
+   * - T6
+     - The model is compared with transistors only at VCTRL = 0.9 V, on the plateau.
+     - The model bench also compares the divided LO at the simulated control voltage of steepest slope in the chosen code, and model_agreement takes the worse of the two.
+     - The model bench at every corner.
+     - @T6@
+   * - T7
+     - The datasheet calls LO_READY a sign that I and Q are ready, but it is a counted delay that rises even with a dead VCO.
+     - The datasheet says that LO_READY is a counted delay and under which conditions the rows guarantee the LO at that moment.
+     - Read in the datasheet.
+     - Made.
+   * - T8
+     - RSTI peaks at 2.072 V at ss, 1.98 V, -20 C with high R and C.
+     - XE5 and XE6 run from VDDD, a header drop below VDD, and 0.1 pF on RSTI holds the ripple and the release kick inside that drop. The quad bench prints rsti_peak_v.
+     - The project row rsti_stress_high_supply, the quad bench at ss_cold with VDD at 1.98 V, 1.98 V or less.
+     - @T8@
+   * - T9
+     - The model's input P1dB at tt is +7.4 dBm, about 3.6 dB above a transistor sweep of the gain bench.
+     - The model takes its quad gate from the chain's own run in place of an ideal square driver, adds the RF source's series coil and integrates the switch conductance along the channel. The compress bench runs the gain bench's circuit at four RF levels at tt beside the model's own sweep.
+     - The project row compression_model_agreement, the model's P1dB minus the transistors', within 1 dB at tt.
+     - @T9@
+

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
-set benches [expr {$argc ? $argv : {loop quad gain pd tune wake model}}]
+set benches [expr {$argc ? $argv : {loop quad gain pd bank tune wake model}}]
 set parallel 7
 
 # Crossings of the specified range that the locked corners leave out

@@ -164,6 +164,7 @@ SOURCES = {
     "flow": "routed sequencer",
     "loop": "schematic stage, extracted wire load",
     "model_agreement": "model against the schematic tank with extracted lo_core",
+    "compression_model_agreement": "model against the gain bench's circuit with extracted lo_core",
 }
 
 

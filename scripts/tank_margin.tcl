@@ -20,12 +20,14 @@ puts $channel "cell = \[$cells\]"
 close $channel
 
 # Run the tuning bench at each corner side by side
+# Each run has its own output folder, because signoff refuses two runs of one
+# configuration in one folder.
 cd $root
 foreach corner $corners {
     set log [file join $out $corner.log]
     puts "tank margin: tune with [expr {$extra * 1e15}] fF more on each tank side at $corner, log in $log"
-    exec sh -c {signoff sim "$1" tune_margin --corner "$2" --samples 0 > "$3" 2>&1; echo $? > "$3.rc"} \
-        sh $config $corner $log &
+    exec sh -c {signoff sim "$1" tune_margin --corner "$2" --samples 0 --out "$4" > "$3" 2>&1; echo $? > "$3.rc"} \
+        sh $config $corner $log [file join $out run_$corner] &
 }
 while {1} {
     after 5000

@@ -17,7 +17,7 @@ HOHLO gives you a quadrature LO at 2.400 to 2.480 GHz and two passive I/Q down-c
 | BAND0, BAND1, BAND2 | input | VSS or VDD, static | Band code of the VCO's capacitor bank, set before PD falls |
 | RFP, RFN | input | differential RF, 0 V DC | RF input at the quads, DC-coupled to the switches. The benches drive it from 50 ohm per side through 1 nH. |
 | IP, IN, QP, QN | output | differential IF | I and Q outputs with 1 pF on-chip hold capacitors, into 1 kohm loads |
-| LO_READY | output | VSS to VDD | High once I and Q are at full swing and in quadrature. A buf_2 drives it, and the benches load it with an inv_2 and 20 fF. |
+| LO_READY | output | VSS to VDD | Counted delay after PD falls (see Wake-up). A buf_2 drives it, and the benches load it with an inv_2 and 20 fF. |
 
 ## Operating conditions
 
@@ -46,13 +46,21 @@ The sequencer steps the blocks on after PD falls. Each step is counted in CLK32 
 
 Raise PD at any time to stop. Every enable and LO_READY fall together, and the macro draws leakage only.
 
+LO_READY is a counted delay, not a measurement of the LO. It rises at its count even with a dead VCO. The rows guarantee I and Q at full swing and within 10 degrees of quadrature at LO_READY when every operating condition above holds, PD has been high for at least 100 ns, the band code and VCTRL put the LO inside 2.400 to 2.480 GHz before PD falls, and IBIAS is present from the moment PD falls.
+
+While DIV_RST is high, from VCO_EN until 156 ns after PD falls, the divider and the drivers are held in reset with the VCO running, and the macro draws more than it does awake (idd_reset_ma in the wake bench, given below).
+
 ## Tuning and band code
 
-You choose the band code for each part. Code 0 gives the highest frequency, and each high bit adds capacitance to the tank. One code covers the whole band from VCTRL = 0.2 V to 1.6 V at every corner. Note that the code that does so differs between parts, so your synthesizer or calibration must find it, for example by counting the LO at VCTRL = 0.9 V for codes 0 and 7 and interpolating in 1/f^2 as the tuning bench does.
+You choose the band code for each part. Code 0 gives the highest frequency, and each high bit adds capacitance to the tank. The tuning is laid out for a charge-pump PLL at the 1.62 V end. In the chosen code the LO reaches 2.400 GHz at 0.4 V or more and 2.480 GHz at 1.4 V or less, at least 0.3 V apart, so the mean in-band KVCO is at most 267 MHz/V at the LO. The whole band is also covered from VCTRL = 0.2 V to 1.6 V. The code that does so differs between parts, so your synthesizer or calibration must find it. You can count the LO at VCTRL = 0.85 V for codes 0 and 7, interpolate in 1/f^2 for 2.44 GHz as the tuning bench does, and take the neighbouring code if the band leans to one end of the window.
+
+@TUNING@
 
 ![Tuning map at tt](datasheet_tuning.png)
 
-The lines are the Python model at tt for the eight codes, and the dots are the transistor tank runs of the tuning and model benches at the same corner (schematic tank, extracted lo_core). The grey band is 2.400 to 2.480 GHz.
+The lines are the Python model at tt for the eight codes, and the dots are every transistor tank run of the tuning and model benches at the same corner (schematic tank, extracted lo_core). The grey band is 2.400 to 2.480 GHz.
+
+The tank carries allowances for parts that are not drawn yet: 56 fF across the coil for its winding capacitance and 40 fF a side of tank wiring. With 50 fF more on each tank side (`make crossings`), the tuning rows still hold at ss_cold and ff_hot, but at ss_cold 2.480 GHz moves up to 1.13 V, where KVCO has fallen to 68 MHz/V.
 
 ## Performance
 

@@ -23,12 +23,18 @@
 - The model's first fixed tank capacitance came from a small-signal AC run of the tank at its operating point. It put the divided LO 1.06% below the transistor transient at tt (band code 4, VCTRL = 0.9 V), because the pair and the buffer lose about 14 fF differential under the real swing. The model bench now drives the fixed part of the tank with sines of 0.2 to 1.2 V and takes the capacitance at the amplitude where the pair's negative conductance cancels the losses. The error is then 0.11 to 0.15% at the five corners.
 - A first planted circuit fault drew every band-bank unit at 4.5 um in place of 5.5 um. No row caught it, because the tuning search moved to another code (code 7 at ff_hot_low, with 2.358 to 2.583 GHz). The planted fault now draws the fixed tank capacitors one size too large, which leaves even code 0 below 2.480 GHz at ss_cold.
 - The stock flow's Verilog reader stopped on the `$_DLATCH_PN0_` cell of the clock gate. The flow script gives it a run-time module that maps the cell onto sky130_fd_sc_hd__dlrtp_1, the same latch that `make sequencer` maps it to. The RTL is unchanged.
-- In the chosen code the LO crossed 2.400 and 2.480 GHz at VCTRL 0.30 to 0.79 V, with a KVCO of about 500 MHz/V in band and 5 MHz/V above 1.1 V. The varactor gates sat at VVAR, 200 uA into a poly resistor, so the C-V step fell near VVAR less the varactor threshold (about 0.6 V at tt) and moved with the poly and the threshold, and one varactor gave three times the span that a code needs. VVAR is now a varactor-type replica's gate-source voltage above VMID (200 uA into 3.7 kohm), so the step tracks the threshold. The varactor is two sections of 58 um a side, the second biased at 0.6 VVAR from a divider inside the VCO, so their steps add to one broad slope. In `signoff sim` tune runs the band lies between 0.52 and 0.90 V at ss_cold and ss_cold_lowrc with a KVCO of 140 to 222 MHz/V at the band edges.
+- In the chosen code the LO crossed 2.400 and 2.480 GHz at VCTRL 0.30 to 0.79 V, with a KVCO of about 500 MHz/V in band and 5 MHz/V above 1.1 V. The varactor gates sat at VVAR, 200 uA into a poly resistor, so the C-V step fell near VVAR less the varactor threshold (about 0.6 V at tt) and moved with the poly and the threshold, and one varactor gave three times the span that a code needs. VVAR is now a varactor-type replica's gate-source voltage above VMID (200 uA into 3.7 kohm), so the step tracks the threshold. The varactor is two sections of 62 um a side, the second biased at 0.6 VVAR from a divider inside the VCO, so their steps add to one broad slope. The README gives the band edges in VCTRL at every corner.
 - At ss_cold, where the high poly corner asks VVAR for about 1.67 V, the PMOS source runs out of headroom near 1.46 V, so VVAR does not track there and the slope sits about 0.2 V lower than at tt. The window margin at ss_cold is 0.12 V. This was not mended, because a higher VVAR needs a supply above 1.62 V.
-- A first re-centring of the bank cut the fixed tank capacitors from 6.4 to 5.6 um to move the chosen codes down, and the bank bench's centre code rose to 7.5 to 8.6 at the fast and low-capacitance corners. Less capacitance raises the LO, so it takes a higher code to bring it back to 2.44 GHz. The capacitors are now 6.9 um squares, and the centre code runs from 1.43 at ss_cold to 5.64 at ss_cold_lowrc.
+- A first re-centring of the bank cut the fixed tank capacitors from 6.4 to 5.6 um to move the chosen codes down, and the bank bench's centre code rose to 7.5 to 8.6 at the fast and low-capacitance corners. Less capacitance raises the LO, so it takes a higher code to bring it back to 2.44 GHz. The capacitors went to 6.9 um squares, and after the later varactor change to 6.7 um, where the centre code runs from 1.65 at ss_cold to 5.81 at ss_cold_lowrc in `signoff sim` bank runs.
 - Tank runs that started with the power-up edges read the LO 5 to 10 MHz higher at low VCTRL than runs that started from the operating point. The VCO rail's rise kicks charge through the coupling capacitors into VVAR and VVARL, which settle with time constants near 20 ns and were still settling when the 60 ns runs measured. Every tank run now starts from the operating point with the chain enabled, and the wake bench covers the power-up. The runs are also a quarter as long.
 - The band-edge search first took the secant through the two runs nearest the target. On the flat top of the tt curve it crept up on 2.480 GHz from below (0.90, 0.95, 0.99 V) and stopped unbracketed after six runs. Each run now goes half a bracket width past the interpolated crossing, so the bracket closes from both sides within three or four runs.
 - RSTI rode up to 2.068 V at ss, 1.98 V, -20 C, from VDDD's rise, the clock that keeps running in reset and the buf_4's release kick, all coupled through the reset devices into a net held at VDD. XE5 and XE6 now run from VDDD, a header drop below VDD, and 0.1 pF on RSTI keeps the ripple inside that drop. The quad bench gives 1.963 V there.
 - The model's P1dB read about 2 dB above a transistor sweep of the gain bench at tt (+7.41 against +5.35 dBm from the available power). Its quad gate came from an ideal square driver, whose pulses are sharper and about 50 mV higher than the drawn drivers', and the model left out the RF source's series coil and the current of a pinched-off switch. The gate is now recorded from the chain's own run, and the coil and the channel integral are in the model, which gives +5.00 dBm.
 - The model's compression sweep stopped at +14 dBm, because the RF pins swung below the switch table's -1.4 V. The sweep now ends at +12 dBm, where the gain is already 4.8 dB down.
 - After the tank runs were renamed with three-decimal control voltages, the model bench looked for the transistor tank's waveform under the old name and skipped its start-up amplitude check without a word. The run name now comes from one procedure in the tank script, and a run that leaves no waveform fails.
+- With the varactor at 58 um a side and VMID near 0.69 V at tt, the tuning curve of the fast corners flattened above 1.15 V. At ff_hot the chosen code put 2.480 GHz at 1.19 V, where KVCO was 55 MHz/V, only 8 MHz below the LO at 1.6 V. VMID is now about 0.77 V at tt and the varactor 62 um a side, so the same corner reaches 2.480 GHz at 1.10 V with 140 MHz/V in `signoff sim` tune runs, and the tune bench also tries the neighbouring code when the band lies within 0.25 V of either end of the window.
+- Two of about 110 mismatch samples of the quadrature bench stopped at 78 ns with a too-small timestep once the maximum step was 8 ps. The same sample ran through with a stop time of 77.9, 78.05 or 79 ns, or with 4 or 7 ps steps. Every transient now stops a few ps past a round time, off a multiple of its maximum step.
+- The quadrature bench's skew sigma at ss_cold is 1.17 degree in 300 samples, above the plan's 1.0 degree. Driving the buffer at 0.90 V in place of 0.55 V, halving the step and running to 120 ns each left a 30-sample sigma at 1.10 to 1.11 degree, so none of them is the cause. The buffer's loads went from 650 to 430 ohm with 2.2 mA, which keeps the divider's clock edges fast at the lower drive but moved the sigma by less than the 30-sample uncertainty. The sigma stands in `signoff/pending` (`doc/quad_mismatch.md`).
+- The wake bench held VCTRL at 0.85 V, so at ss_cold the code nearest 2.44 GHz put the LO at 2.478 GHz, 2 MHz inside the band edge. The bench now sets VCTRL from the code's estimated LO with a KVCO of 200 MHz/V, as a PLL would, and the LO lies within 2.437 to 2.449 GHz at the five corners in `signoff sim` wake runs.
+- The model bench stopped at the ff_cold_high crossing, because the compression sweep drove the RF pins past the switch table at +12 dBm. The sweep now ends at the last power inside the table, provided the gain has already fallen 1 dB there, and the model gives P1dB = +8.0 dBm at that crossing.
+- The tank margin run of both corners side by side failed at its second corner, because signoff refuses a second run of one configuration in the same output folder. Each corner now has its own `--out` folder.

@@ -187,8 +187,9 @@ Review of the specification as built
 ------------------------------------
 
 The landed design, with every row met at the five corners, was read as a tank
-for the charge-pump PLL that is its later work. Figures in the failing cases
-come from the last whole run before these fixes.
+for the charge-pump PLL that is its later work. T1 to T3 are serious and T4 to
+T9 minor. Figures in the failing cases come from the last whole run before
+these fixes.
 
 .. list-table::
    :header-rows: 1
@@ -203,17 +204,17 @@ come from the last whole run before these fixes.
      - In the chosen code the LO crosses 2.400 and 2.480 GHz at VCTRL 0.61 and 0.79 V at tt and 0.30 and 0.46 V at ss_cold_lowrc. KVCO is about 500 MHz/V in band and 5 MHz/V from 1.1 to 1.6 V, because the varactor gates sit at 200 uA into a poly resistor and one varactor spans three times what a code needs.
      - VVAR is a varactor-type replica's gate-source voltage above VMID (``bias``), so the C-V step tracks the threshold and sits near VMID. The varactor is two sections of 62 um a side, the second biased at 0.6 VVAR, so the two steps add to one broad slope. The tune bench finds the VCTRL of 2.400 and 2.480 GHz in the chosen code to within a few mV, with KVCO at both, from tank runs that close a bracket from both sides (``tests/tune.test``).
      - The tune bench at every corner. The project rows tune_band_low_control (0.4 V or more), tune_band_high_control (1.4 V or less) and tune_band_span (0.3 V or more).
-     - @T1@
+     - Made. In the chosen code 2.400 GHz lies at 0.465 to 0.692 V and 2.480 GHz at 0.800 to 1.101 V over the five corners, at least 0.335 V apart (ss_cold), with KVCO of 125 to 269 MHz/V at the band edges. At ss_cold the band sits lowest, 0.065 V inside the window, because VVAR meets its source's headroom there.
    * - T2
      - About 40 fF of differential tank capacitance would leave ss_cold with no code that reaches 2.480 GHz. The coil model has no capacitance, and the tank wiring is 15 fF a side.
      - The coil carries 56 fF across its ends (self-resonant near 15 GHz), and the tank wiring estimate is 40 fF a side, worked out in ``vco`` from the extracted lo_core's 0.29 fF per um of device. The fixed capacitors put the band centre between codes 1 and 6 at every corner.
      - The project rows tune_spare_codes (chosen code 1 to 6) and bank_centre_code (the fractional code of 2.44 GHz at 0.85 V, 1 to 6). ``make crossings`` runs the tune bench with 50 fF more on each tank side at ss_cold and ff_hot.
-     - @T2@
+     - Made. The chosen codes are 3, 1, 5, 5 and 5 and the bank centre code runs from 1.65 (ss_cold) to 5.81 (ss_cold_lowrc). With 50 fF more a side every tuning row still holds at ss_cold and ff_hot, but the centre code at ss_cold falls to 0.83 (``doc/crossings.md``), and at the ff_hot_highrc crossing it is 0.80 without the extra capacitance. That crossing stands in the pending list.
    * - T3
      - The LO benches drive the buffer at 0.90 V differential peak, where the tank gives 0.545 to 0.621 V.
      - ``benches/lo_drive.inc`` drives the buffer at 0.55 V differential peak (``lo_drive_diff``), below the smallest tank amplitude at any corner, and every bench that includes it prints lo_drive_diff_v. The buffer's loads went from 650 to 430 ohm with 2.2 mA, so its output pole into the divider coupling is above 2.5 GHz.
      - The project row tank_amplitude_drive holds the smallest tank amplitude in the chosen code's tuning runs at 0.55 V or more. The locked quadrature, mismatch, gain and leakage rows at their corners, and ``make quad-mismatch``.
-     - @T3@
+     - Made. The smallest tank amplitude is 0.662 V (ff_hot_low), at or above the 0.55 V drive at every corner. The LO rows are met at the new drive. The 300-sample skew sigma is 1.17 degrees at ss_cold and 1.23 at ss_cold_lowrc, above the 1.0 degree budget, and stands in the pending list (``doc/quad_mismatch.md``).
 
 .. list-table::
    :header-rows: 1
@@ -228,17 +229,17 @@ come from the last whole run before these fixes.
      - The divider reset draws 2.9 mA more than running at tt, and the datasheet does not say so.
      - The wake bench prints idd_reset_ma over the last 10 ns of the reset, and the datasheet gives it.
      - The wake bench at every corner.
-     - @T4@
+     - Made. The wake bench gives 12.1 mA in reset against 11.4 mA awake at tt, and 9.6 to 14.7 mA in reset over the five corners. The reset current was stated, not lowered.
    * - T5
      - Duty cycle and I/Q overlap at the quads are not measured.
      - The quad bench prints each gate's share of the period above VB (``lo::share_above``) and the largest I/Ib and I/Q overlaps (``lo::largest_overlap``), with their own tests.
      - The quad bench at every corner.
-     - @T5@
+     - Made. At tt each gate is above VB for 53.0% of the period, I and Ib overlap for 6.1% and I and Q for 28.5%. Over the five corners the overlaps are 3.9 to 9.6% and 27.3 to 30.2%.
    * - T6
      - The model is compared with transistors only at VCTRL = 0.9 V, on the plateau.
      - The model bench also compares the divided LO at the simulated control voltage of steepest slope in the chosen code, and model_agreement takes the worse of the two.
      - The model bench at every corner.
-     - @T6@
+     - Made. The steep point is 0.7 or 0.8 V in the chosen code, and model_agreement is 0.094 to 0.164% over the five corners.
    * - T7
      - The datasheet calls LO_READY a sign that I and Q are ready, but it is a counted delay that rises even with a dead VCO.
      - The datasheet says that LO_READY is a counted delay and under which conditions the rows guarantee the LO at that moment.
@@ -248,10 +249,10 @@ come from the last whole run before these fixes.
      - RSTI peaks at 2.072 V at ss, 1.98 V, -20 C with high R and C.
      - XE5 and XE6 run from VDDD, a header drop below VDD, and 0.1 pF on RSTI holds the ripple and the release kick inside that drop. The quad bench prints rsti_peak_v.
      - The project row rsti_stress_high_supply, the quad bench at ss_cold with VDD at 1.98 V, 1.98 V or less.
-     - @T8@
+     - Made. rsti_peak_v is 1.960 V at ss_cold with VDD at 1.98 V, and the crossings give at most 1.963 V.
    * - T9
      - The model's input P1dB at tt is +7.4 dBm, about 3.6 dB above a transistor sweep of the gain bench.
      - The model takes its quad gate from the chain's own run in place of an ideal square driver, adds the RF source's series coil and integrates the switch conductance along the channel. The compress bench runs the gain bench's circuit at four RF levels at tt beside the model's own sweep.
      - The project row compression_model_agreement, the model's P1dB minus the transistors', within 1 dB at tt.
-     - @T9@
+     - Made. At tt the transistor sweep gives +5.34 dBm and the model +4.97 dBm, a difference of -0.37 dB.
 

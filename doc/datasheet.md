@@ -48,13 +48,21 @@ Raise PD at any time to stop. Every enable and LO_READY fall together, and the m
 
 LO_READY is a counted delay, not a measurement of the LO. It rises at its count even with a dead VCO. The rows guarantee I and Q at full swing and within 10 degrees of quadrature at LO_READY when every operating condition above holds, PD has been high for at least 100 ns, the band code and VCTRL put the LO inside 2.400 to 2.480 GHz before PD falls, and IBIAS is present from the moment PD falls.
 
-While DIV_RST is high, from VCO_EN until 156 ns after PD falls, the divider and the drivers are held in reset with the VCO running, and the macro draws more than it does awake (idd_reset_ma in the wake bench, given below).
+While DIV_RST is high, from VCO_EN until 156 ns after PD falls, the divider and the drivers are held in reset with the VCO running, and the macro draws more than it does awake: 12.1 mA at tt against 11.4 mA after LO_READY, and 9.6 to 14.7 mA over the five corners (idd_reset_ma of the wake bench in the last whole sign-off run).
 
 ## Tuning and band code
 
 You choose the band code for each part. Code 0 gives the highest frequency, and each high bit adds capacitance to the tank. The tuning is laid out for a charge-pump PLL at the 1.62 V end. In the chosen code the LO reaches 2.400 GHz at 0.4 V or more and 2.480 GHz at 1.4 V or less, at least 0.3 V apart, so the mean in-band KVCO is at most 267 MHz/V at the LO. The whole band is also covered from VCTRL = 0.2 V to 1.6 V. The code that does so differs between parts, so your synthesizer or calibration must find it. You can count the LO at VCTRL = 0.85 V for codes 0 and 7, interpolate in 1/f^2 for 2.44 GHz as the tuning bench does, and take the neighbouring code if the band leans to one end of the window.
 
-@TUNING@
+| Corner | Code | 2.400 GHz at (V) | 2.480 GHz at (V) | KVCO at 2.400 / 2.480 (MHz/V) |
+|---|---|---|---|---|
+| tt | 3 | 0.658 | 1.019 | 178 / 200 |
+| ss_cold | 1 | 0.465 | 0.800 | 214 / 269 |
+| ff_hot | 5 | 0.692 | 1.101 | 181 / 140 |
+| ss_cold_lowrc | 5 | 0.489 | 0.843 | 183 / 217 |
+| ff_hot_low | 5 | 0.631 | 1.034 | 197 / 125 |
+
+These come from the tune bench in the last whole sign-off run (schematic tank, extracted lo_core). At ss_cold the band sits lowest, because VVAR there meets the headroom of its source at 1.62 V.
 
 ![Tuning map at tt](datasheet_tuning.png)
 
@@ -70,58 +78,67 @@ The source column says where each figure comes from. "Schematic blocks, extracte
 
 | Row | Limit | Min | Typ (tt) | Max | Worst of 30 samples | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Divided LO at Vctrl = 0.2 V, in the band code chosen to cover 2.400 to 2.480 GHz | max 2.4 | 2.269 | 2.278 | 2.348 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
-| Divided LO at Vctrl = 1.6 V, in the same band code | min 2.48 | 2.519 | 2.519 | 2.53 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| Divided LO at Vctrl = 0.2 V, in the band code chosen to cover 2.400 to 2.480 GHz | max 2.4 | 2.312 | 2.312 | 2.34 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| Divided LO at Vctrl = 1.6 V, in the same band code | min 2.48 | 2.5 | 2.519 | 2.551 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
 | PD low to LO_READY, worst phase of PD against CLK32 | max 250 | 188.6 | 188.6 | 188.7 |  | ns | schematic blocks, extracted lo_core (wake bench) |
-| Smallest swing of I, Ib, Q and Qb at the LO driver outputs at LO_READY, as a share of VDD | min 90 | 95.25 | 99.98 | 99.98 |  | % | schematic blocks, extracted lo_core (wake bench) |
-| Quadrature error of the LO at LO_READY | max 10 | 0.03425 | 0.07018 | 0.1382 |  | deg | schematic blocks, extracted lo_core (wake bench) |
+| Smallest swing of I, Ib, Q and Qb at the LO driver outputs at LO_READY, as a share of VDD | min 90 | 95.58 | 100 | 100 |  | % | schematic blocks, extracted lo_core (wake bench) |
+| Quadrature error of the LO at LO_READY | max 10 | 0.0407 | 0.06912 | 0.1408 |  | deg | schematic blocks, extracted lo_core (wake bench) |
 | PD low until LO_READY is high and I and Q are at full swing and within 10 degrees of quadrature, typical corner | max 250 | 188.6 | 188.6 | 188.6 |  | ns | schematic blocks, extracted lo_core (wake bench) |
-| Quadrature error of the LO at the quads | max 3 | 0.03478 | 0.06484 | 0.1383 |  | deg | schematic blocks, extracted lo_core (quad bench) |
-| Quadrature error with no trim, every mismatch sample at 1.62 V, slow, -20 C | max 5 |  |  |  | 2.244 | deg | schematic blocks, extracted lo_core (quad bench) |
-| Differential RF at the quads to differential IF, the lower of I and Q | min -6 | -3.933 | -3.702 | -3.605 |  | dB | schematic blocks, extracted lo_core (gain bench) |
-| Magnitude of the I/Q conversion-gain difference | max 0.5 | 0.01084 | 0.0416 | 0.06137 |  | dB | schematic blocks, extracted lo_core (gain bench) |
-| Active supply current after LO_READY, bench current excluded | max 16 | 10.21 | 10.21 | 10.21 |  | mA | schematic blocks, extracted lo_core (wake bench) |
-| Current into VDD and IBIAS with PD high and CLK32 running, logic included as transistors | max 5 | 0.3774 |  | 0.3774 |  | uA | schematic blocks, extracted lo_core (pd bench) |
+| Quadrature error of the LO at the quads | max 3 | 0.03988 | 0.06965 | 0.1391 |  | deg | schematic blocks, extracted lo_core (quad bench) |
+| Quadrature error with no trim, every mismatch sample at 1.62 V, slow, -20 C | max 5 |  |  |  | 2.109 | deg | schematic blocks, extracted lo_core (quad bench) |
+| Differential RF at the quads to differential IF, the lower of I and Q | min -6 | -3.924 | -3.696 | -3.606 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Magnitude of the I/Q conversion-gain difference | max 0.5 | 0.02119 | 0.03408 | 0.05613 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Active supply current after LO_READY, bench current excluded | max 16 | 11.43 | 11.43 | 11.43 |  | mA | schematic blocks, extracted lo_core (wake bench) |
+| Current into VDD and IBIAS with PD high and CLK32 running, logic included as transistors | max 5 | 0.377 |  | 0.377 |  | uA | schematic blocks, extracted lo_core (pd bench) |
 | Smallest loop phase margin of the LO drivers' self-biased input stages | min 60 | 79.98 | 94.05 | 98.52 |  | deg | schematic stage, extracted wire load (loop bench) |
-| Model against transistors, divided LO at Vctrl = 0.9 V | max 1 | 0.1133 | 0.1443 | 0.1514 |  | % | model against the schematic tank with extracted lo_core (model bench) |
+| Model against transistors, divided LO at Vctrl = 0.9 V | max 1 | 0.09367 | 0.164 | 0.164 |  | % | model against the schematic tank with extracted lo_core (model bench) |
 | Failed checks of the self-checking sequencer bench | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 | Outputs unknown after reset | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 | Worst setup slack of the routed sequencer, slow and fast | min 0 | 1.986 | 1.986 | 1.986 |  |  | routed sequencer (flow bench) |
 | Worst hold slack of the routed sequencer, slow and fast | min 0 | 0.1971 | 0.1971 | 0.1971 |  |  | routed sequencer (flow bench) |
 | Detailed-routing violations of the routed sequencer | max 0 | 0 | 0 | 0 |  |  | routed sequencer (flow bench) |
-| Input 1 dB compression point, from the model | min -6 | 7.414 | 7.414 | 7.414 |  | dBm | model (model bench) |
-| LO leakage at the RF port into 50 ohm, extracted core | max -50 | -59.69 | -58.66 | -58.26 |  | dBm | schematic blocks, extracted lo_core (leak bench) |
+| Input 1 dB compression point, from the model | min -6 | 4.971 | 4.971 | 4.971 |  | dBm | model (model bench) |
+| LO leakage at the RF port into 50 ohm, extracted core | max -50 | -59.71 | -58.63 | -58.34 |  | dBm | schematic blocks, extracted lo_core (leak bench) |
 | At LO_READY the tank is at 90% of its final amplitude and the LO is half the VCO frequency within 0.5%, so a divider running free is not taken for an LO | min 1 | 1 | 1 | 1 |  |  | schematic blocks, extracted lo_core (wake bench) |
-| LO at LO_READY with the band code that the wake bench picks at VCTRL = 0.9 V, so the wake figures are taken inside the 802.15.4 band | min 2.4 to max 2.48 | 2.43 | 2.436 | 2.46 |  | GHz | schematic blocks, extracted lo_core (wake bench) |
-| Highest gated rail over the 2 ns before PD falls, so no header is partly on in power-down | min -50 to max 50 | 8.775e-05 | 0.0001392 | 0.001162 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| VCO tail current when DIV_RST falls, as a share of its final value | min 95 to max 105 | 99.83 | 100.8 | 100.8 |  | % | schematic blocks, extracted lo_core (wake bench) |
-| VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.865 | 6.723 | 10.92 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 0.8597 | 1.107 | 1.121 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.309 | 1.547 | 1.55 |  | V | schematic blocks, extracted lo_core (wake bench) |
-| Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.82 | -37.66 | -25.01 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| Highest quad gate over the quad bench, divider release included, at ss, 1.98 V, -20 C, the crossing where the gates once reached 2.17 V | max 1.98 | 1.809 |  | 1.809 |  | V | schematic blocks, extracted lo_core (quad bench) |
+| LO at LO_READY with the band code nearest 2.44 GHz at VCTRL = 0.85 V and the VCTRL that the wake bench sets from it, so the wake figures are taken inside the 802.15.4 band | min 2.4 to max 2.48 | 2.437 | 2.449 | 2.449 |  | GHz | schematic blocks, extracted lo_core (wake bench) |
+| Highest gated rail over the 2 ns before PD falls, so no header is partly on in power-down | min -50 to max 50 | 8.215e-05 | 0.0001405 | 0.00117 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| VCO tail current when DIV_RST falls, as a share of its final value | min 95 to max 105 | 98.3 | 100.8 | 100.8 |  | % | schematic blocks, extracted lo_core (wake bench) |
+| VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.748 | 6.27 | 9.107 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| VCTRL at which the LO is 2.400 GHz in the chosen band code, inside the 0.4 V low end that a charge pump holds at 1.62 V | min 0.4 | 0.4649 | 0.6579 | 0.6916 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| VCTRL at which the LO is 2.480 GHz in the same band code, inside the 1.4 V high end that a charge pump holds | max 1.4 | 0.7995 | 1.019 | 1.101 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| VCTRL from 2.400 to 2.480 GHz in the chosen band code, so the mean in-band KVCO is at most 267 MHz/V at the LO | min 0.3 | 0.3346 | 0.3615 | 0.4089 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Chosen band code, so a code is spare on each side of it for the tank's parasitics | min 1 to max 6 | 1 | 3 | 5 |  |  | schematic blocks, extracted lo_core (tune bench) |
+| Fractional band code that puts the LO at 2.440 GHz at VCTRL = 0.85 V, from the tank at both ends of the bank | min 1 to max 6 | 1.647 | 2.873 | 5.805 |  |  | schematic blocks, extracted lo_core (bank bench) |
+| Smallest differential tank amplitude over the tuning runs of the chosen band code, at or above the 0.55 V differential peak that the LO benches drive the buffer with | min 0.55 | 0.6622 | 0.723 | 0.771 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 1.373 | 1.565 | 1.565 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.306 | 1.54 | 1.543 |  | V | schematic blocks, extracted lo_core (wake bench) |
+| Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.77 | -37.39 | -25.1 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Highest quad gate over the quad bench, divider release included, at ss, 1.98 V, -20 C, the crossing where the gates once reached 2.17 V | max 1.98 | 1.803 |  | 1.803 |  | V | schematic blocks, extracted lo_core (quad bench) |
+| Highest RSTI over the quad bench, from VCO_EN through the divider release, at ss, 1.98 V, -20 C, against the 1.98 V device maximum of the reset gates | max 1.98 | 1.96 |  | 1.96 |  | V | schematic blocks, extracted lo_core (quad bench) |
 | VDD minus the IBIAS pin voltage while awake, the room left for a cascoded PMOS bench source with two saturation voltages of about 0.2 V | min 400 | 619.8 | 809.5 | 999.3 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.324 | 1.489 | 1.598 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.268 | 1.399 | 1.524 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Model's input P1dB minus that of a transistor sweep of the gain bench at four RF levels, both from the available power of the 50 ohm sides | min -1 to max 1 | -0.365 | -0.365 | -0.365 |  | dB | model against the gain bench's circuit with extracted lo_core (compress bench) |
 | Episodes of LO_READY high with VCO_EN low after power-ups from random register states, with PD high and with PD low | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 
-The table was printed by `python3 scripts/plot_datasheet.py table` from that run's `spec/values.csv`. The same script, run without an argument, made the wake-up, tuning and compression plots from that run's wake waveform at tt and the model's tuning map and compression sweep at tt, and each PNG names the script in a comment. The layout plot comes from `scripts/plot_layout.py`.
+model_agreement takes the worse of VCTRL = 0.9 V and the steepest simulated VCTRL of the chosen code. The table was printed by `python3 scripts/plot_datasheet.py table` from that run's `spec/values.csv`. The same script, run without an argument, made the wake-up, tuning and compression plots from that run's wake waveform at tt and the model's tuning map and compression sweep at tt, and each PNG names the script in a comment. The layout plot comes from `scripts/plot_layout.py`.
 
 ![Compression at tt](datasheet_compression.png)
 
-Input P1dB comes from the model alone. It takes the switches' channel conduction into account but not the junctions of the switch pins, so its high-power end is optimistic.
+The curve is the model's compression sweep at tt, and the points are the compress bench's transistor runs of the gain bench's circuit at four RF levels. Input P1dB is taken from the available power of the 50 ohm sides. The model takes the switches' channel conduction into account but not the junctions of the switch pins, which a tt run of one switch with both ends at -0.5 V showed to carry 0.1 uA.
 
 ## Mismatch
 
-The quadrature error was also run with 300 fixed-seed samples at ss_cold and ss_cold_lowrc (`make quad-mismatch`, on the schematic of the LO chain). The sigma was 0.81 degree at ss_cold and 0.85 degree at ss_cold_lowrc, with worst samples of 2.03 and 2.12 degrees. The 30-sample row in the table runs the extracted core instead.
+The quadrature error was also run with 300 fixed-seed samples at ss_cold and ss_cold_lowrc (`make quad-mismatch`, extracted lo_core, buffer driven at 0.55 V differential). The sigma of the skew was 1.17 degrees at ss_cold and 1.23 degrees at ss_cold_lowrc, with worst samples of 3.30 and 3.75 degrees. Every sample meets the 5 degree limit, but the sigma is above the 1.0 degree that the design budgets (`doc/quad_mismatch.md`).
 
 ## Limits of this datasheet
 
 - The VCO start-up kick in the benches is a seeded random current sized from a .noise run of the tank. Its size is an estimate.
-- RSTI, the divider's reset net, rides above VDD while DIV_RST is high, because the running clock couples into it through the reset devices. It peaked at 2.072 V at ss, 1.98 V, -20 C with high R and C in the crossings record (`doc/crossings.md`), above the 1.98 V device maximum. It is not mended yet.
-- The coil is a lumped model with a Q of 10 at 5 GHz. Your own coil changes the tuning map, so the band code must be found on the part.
+- The coil is a lumped model with a Q of 10 at 5 GHz and 56 fF across its ends. Your own coil changes the tuning map, so the band code must be found on the part.
+- The tank wiring is an estimate of 40 fF a side until the VCO is drawn.
+- Over the whole range the band centre needs about five of the seven codes. At ff, 1.98 V, 85 C with high R and C, the code that centres 2.44 GHz at 0.85 V falls to 0.80, so the lowest code used is 1 and code 0 is the only spare on that side.
 
 ## Layout
 
-lo_core (the divider, the four drivers and both quads) is drawn. The I and Q halves mirror each other about the divider, and each driver runs the same length of wire to its quad. The coil is a lumped model outside the drawn core, and the bias block, headers, VCO and buffer are simulated as schematics.
+lo_core (the divider, the four drivers and both quads) is drawn and extracted. The I and Q halves mirror each other about the divider, and each driver runs the same length of wire to its quad. The coil is a lumped model outside the drawn core, and the bias block, headers, VCO and buffer are simulated as schematics, the VCO with a wiring estimate.
 
 ![lo_core layout](lo_core_layout.png)

@@ -34,7 +34,7 @@
 - After the tank runs were renamed with three-decimal control voltages, the model bench looked for the transistor tank's waveform under the old name and skipped its start-up amplitude check without a word. The run name now comes from one procedure in the tank script, and a run that leaves no waveform fails.
 - With the varactor at 58 um a side and VMID near 0.69 V at tt, the tuning curve of the fast corners flattened above 1.15 V. At ff_hot the chosen code put 2.480 GHz at 1.19 V, where KVCO was 55 MHz/V, only 8 MHz below the LO at 1.6 V. VMID is now about 0.77 V at tt and the varactor 62 um a side, so the same corner reaches 2.480 GHz at 1.10 V with 140 MHz/V in `signoff sim` tune runs, and the tune bench also tries the neighbouring code when the band lies within 0.25 V of either end of the window.
 - Two of about 110 mismatch samples of the quadrature bench stopped at 78 ns with a too-small timestep once the maximum step was 8 ps. The same sample ran through with a stop time of 77.9, 78.05 or 79 ns, or with 4 or 7 ps steps. Every transient now stops a few ps past a round time, off a multiple of its maximum step.
-- The quadrature bench's skew sigma at ss_cold is 1.17 degree in 300 samples, above the plan's 1.0 degree. Driving the buffer at 0.90 V in place of 0.55 V, halving the step and running to 120 ns each left a 30-sample sigma at 1.10 to 1.11 degree, so none of them is the cause. The buffer's loads went from 650 to 430 ohm with 2.2 mA, which keeps the divider's clock edges fast at the lower drive but moved the sigma by less than the 30-sample uncertainty. The sigma stands in `signoff/pending` (`doc/quad_mismatch.md`).
+- The quadrature bench's skew sigma is 1.17 degree at ss_cold and 1.23 degree at ss_cold_lowrc in 300 samples, above the plan's 1.0 degree. Driving the buffer at 0.90 V in place of 0.55 V, halving the step and running to 120 ns each left a 30-sample sigma at 1.10 to 1.11 degree, so none of them is the cause. The buffer's loads went from 650 to 430 ohm with 2.2 mA, which keeps the divider's clock edges fast at the lower drive but moved the sigma by less than the 30-sample uncertainty. The sigma stands in `signoff/pending` (`doc/quad_mismatch.md`).
 - The wake bench held VCTRL at 0.85 V, so at ss_cold the code nearest 2.44 GHz put the LO at 2.478 GHz, 2 MHz inside the band edge. The bench now sets VCTRL from the code's estimated LO with a KVCO of 200 MHz/V, as a PLL would, and the LO lies within 2.437 to 2.449 GHz at the five corners in `signoff sim` wake runs.
 - The model bench stopped at the ff_cold_high crossing, because the compression sweep drove the RF pins past the switch table at +12 dBm. The sweep now ends at the last power inside the table, provided the gain has already fallen 1 dB there, and the model gives P1dB = +8.0 dBm at that crossing.
 - The tank margin run of both corners side by side failed at its second corner, because signoff refuses a second run of one configuration in the same output folder. Each corner now has its own `--out` folder.

@@ -6,13 +6,13 @@ The divide-by-two is made of two tailless CML latches clocked by the CML buffer,
 
 You run it with `make divider-sweep`. The target writes `build/divider_sweep/sweep.toml`, which includes `signoff/hohlo.toml` and adds one command bench, `scripts/divider_sweep.tcl`. It runs that bench at ss_cold_lowrc and at ff_hot_low, the two low-supply crossings, and takes about 4 minutes a corner.
 
-For each input frequency from 4.0 to 6.5 GHz in steps of 0.25 GHz, the bench drives the buffer with two 0.45 V sines around VDDV through 150 ohm, as the quadrature bench does. The divider is released at 40 ns, and the last 12 ns of a 70 ns transient are measured. A point divides when I and Q at the LO driver outputs are both half the input frequency within 0.1% and every driver output swings at least 90% of VDD.
+For each input frequency from 4.0 to 6.5 GHz in steps of 0.25 GHz, the bench drives the buffer with two sines around VDDV through 150 ohm at the quadrature bench's drive (lo_drive_diff in `benches/lo_drive.inc`, half of it a side). The divider is released at 40 ns, and the last 12 ns of a 70 ns transient are measured. A point divides when I and Q at the LO driver outputs are both half the input frequency within 0.1% and every driver output swings at least 90% of VDD.
 
 The points of each corner are written to `build/divider_sweep/CORNER.csv`, and the longest unbroken range of passing points to `build/divider_sweep/range.csv`. The target prints the range at the end.
 
 ## Results
 
-These figures come from the schematic, in one run of `make divider-sweep`. The swing is the smallest of the four driver outputs.
+These figures come from the schematic, in one run of `make divider-sweep` at an earlier design, with the buffer driven at 0.90 V differential and its 650 ohm loads. The sweep was not run again after the drive went to 0.55 V and the buffer loads to 430 ohm, so it does not show the present design. The tune bench still checks the division on every run of the chosen code at every corner. The swing is the smallest of the four driver outputs.
 
 | Input (GHz) | ss_cold_lowrc | ff_hot_low |
 |---|---|---|

@@ -11,9 +11,9 @@ You run the record with `make quad-mismatch`. It runs the quadrature bench with 
 | Corner | Samples | Sigma of the skew (deg) | Worst sample (deg) | Limit (deg) |
 |---|---|---|---|---|
 | ss_cold | 300 | 1.17 | 3.30 (sample 140) | 5 |
-| ss_cold_lowrc | 300 | @SSLR_SIGMA@ | @SSLR_WORST@ | 5 |
+| ss_cold_lowrc | 300 | 1.23 | 3.75 (sample 140) | 5 |
 
-The ss_cold line comes from `make quad-mismatch`. That run was stopped during its second corner, and the ss_cold_lowrc line comes from the same bench run alone there (`signoff sim signoff/hohlo.toml quad --samples 300 --corner ss_cold_lowrc`). Every sample stays within the 5 degree limit, but the sigma is above the 1.0 degree that the plan budgets, and the worst sample at ss_cold lies at about 2.8 sigma. The sigma was not brought back under the budget in this design.
+The ss_cold line comes from `make quad-mismatch`. That run was stopped during its second corner, and the ss_cold_lowrc line comes from the same bench run alone there (`signoff sim signoff/hohlo.toml quad --samples 300 --corner ss_cold_lowrc`). Every sample stays within the 5 degree limit, but the sigma is above the 1.0 degree that the plan budgets, and the worst samples lie at 2.8 sigma (ss_cold) and 3.0 sigma (ss_cold_lowrc). The sigma was not brought back under the budget in this design.
 
 The earlier record of this page gave 0.81 and 0.85 degree, from the schematic of lo_core with the buffer driven at 0.90 V differential. It is not a like-for-like reference, because the extracted core and the schematic draw different mismatch for the same seed.
 

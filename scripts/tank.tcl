@@ -210,8 +210,3 @@ proc tank::code_lo {highest lowest code} {
     set perCode [expr {(1.0 / $lowest**2 - 1.0 / $highest**2) / 7.0}]
     return [expr {1.0 / sqrt(1.0 / $highest**2 + $code * $perCode)}]
 }
-
-# Nearest band code to a fractional estimate
-proc tank::estimate_code {vctrl target} {
-    return [expr {max(0, min(7, round([code_estimate $vctrl $target])))}]
-}

@@ -189,15 +189,9 @@ proc compress::write_points {path rows} {
 # Run the bench when called as a script, not when a test sources it
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
     lo::run {
-        lo::command_start {SIGNOFF_VDD SIGNOFF_CORNER}
-        lo::environment SIGNOFF_VDD
-        set blocks [file join $::env(SIGNOFF_DIR) model_blocks]
-        file delete -force $blocks
-        file mkdir $blocks
+        lassign [model::start] blocks vcoPorts vcoLines coreLines
 
         # Simulate the model's quad blocks
-        lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) vco] vcoPorts vcoLines
-        lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) lo_core] corePorts coreLines
         model::fixed_blocks $vcoPorts $vcoLines [list $model::gateAmplitude]
         set point [model::operating_point]
         model::switch_block

@@ -637,18 +637,25 @@ proc model::transistor_tank {code control} {
     return $result
 }
 
+# Start a bench that runs the model's blocks
+# The block folder is emptied, and the tank and the core are split from the
+# sign-off netlist. Returns the folder, the vco's ports and lines, and the
+# core's lines.
+proc model::start {} {
+    lo::command_start {SIGNOFF_VDD SIGNOFF_CORNER}
+    lo::environment SIGNOFF_VDD
+    set blocks [file join $::env(SIGNOFF_DIR) model_blocks]
+    file delete -force $blocks
+    file mkdir $blocks
+    lassign [subckt_lines $::env(SIGNOFF_NETLIST) vco] vcoPorts vcoLines
+    lassign [subckt_lines $::env(SIGNOFF_NETLIST) lo_core] corePorts coreLines
+    return [list $blocks $vcoPorts $vcoLines $coreLines]
+}
+
 # Run the bench when called as a script, not when a test sources it
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
     lo::run {
-        lo::command_start {SIGNOFF_VDD SIGNOFF_CORNER}
-        lo::environment SIGNOFF_VDD
-        set blocks [file join $::env(SIGNOFF_DIR) model_blocks]
-        file delete -force $blocks
-        file mkdir $blocks
-
-        # Split the tank and the core from the sign-off netlist
-        lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) vco] vcoPorts vcoLines
-        lassign [model::subckt_lines $::env(SIGNOFF_NETLIST) lo_core] corePorts coreLines
+        lassign [model::start] blocks vcoPorts vcoLines coreLines
 
         # Simulate the blocks
         model::fixed_blocks $vcoPorts $vcoLines

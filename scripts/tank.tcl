@@ -11,9 +11,11 @@ namespace eval tank {
     # Run length and measurement window
     # Every run starts from the operating point with the chain enabled, so no
     # power-up kick is left on VVAR when the window opens. The tank reaches its
-    # amplitude from the noise kick within about 5 ns.
-    variable stop 16.0037e-9
-    variable window 6e-9
+    # amplitude within 2 ns of the start pulse, and the varactor gates settle
+    # on their 2.6 kohm resistors with a time constant near 2 ns, so the
+    # window opens 8 ns in.
+    variable stop 10.0037e-9
+    variable window 2e-9
 
     # Control voltage at which band codes are compared
     variable centreControl 0.85
@@ -58,7 +60,7 @@ vbias_en bias_en_source 0 @VDD@
 rbias_en bias_en_source bias_en 100
 vvco_en vco_en_source 0 @VDD@
 rvco_en vco_en_source vco_en 100
-vdiv_rst div_rst_source 0 pwl(0 @VDD@ 6n @VDD@ 6.1n 0)
+vdiv_rst div_rst_source 0 pwl(0 @VDD@ 4n @VDD@ 4.1n 0)
 rdiv_rst div_rst_source div_rst 100
 
 * Static tuning inputs through their source resistance
@@ -71,11 +73,11 @@ rb1 b1_source b1 1k
 vb2 b2_source 0 @B2@
 rb2 b2_source b2 1k
 
-* Kick the tank with its thermal noise
-* The 1.3 uA sigma over steps of about 10 ps is an estimate from a .noise run of
-* the tank. The step is kept off round times because a random step that lands
-* on a source's breakpoint stops the transient with a too-small timestep.
-ikick tp tn dc 0 trrandom(2 9.973p 0 1.3u 0)
+* Start the tank with a short current pulse
+* These runs read the steady state alone, so 0.12 pC puts about 0.2 V on the
+* tank in place of its noise, whose random steps were breakpoints every 10 ps. The
+* wake bench starts the tank from its noise.
+ikick tp tn pwl(0 0 10p 2m 60p 2m 70p 0)
 
 * Tank, chain and RF terminations
 xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 vco
@@ -89,7 +91,10 @@ set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) v(xdut.xc.gi) v(xdut.xc.gib) v(xv.gp) v(xv.gn) v(vctrl)
 save v(xv.bandp0) v(xv.bandn0) v(xv.bandp1) v(xv.bandn1) v(xv.bandp2) v(xv.bandn2)
-tran 2p @STOP@ 0 4p
+* The trapezoidal rule reads an oscillator low by about (w h)^2 / 12, 0.14%
+* at 4 ps steps. Steps of at most 2 ps leave 0.04%, and 1 ps steps move
+* the LO by 0.7 MHz.
+tran 2p @STOP@ 0 2p
 let tank = v(tp) - v(tn)
 let lo = v(xdut.xc.gi) - v(xdut.xc.gib)
 let gate = max(v(xv.gp), v(xv.gn)) - v(vctrl)

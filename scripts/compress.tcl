@@ -12,8 +12,8 @@ namespace eval compress {
     variable ifFrequency 10e6
 
     # Window of the gain bench, whole IF periods after the divider starts
-    variable start 60e-9
-    variable stop 160e-9
+    variable start 20e-9
+    variable stop 120e-9
 }
 
 # EMF peak of one side for an available power in dBm

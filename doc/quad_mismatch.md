@@ -6,6 +6,8 @@ The quadrature error of the LO is set by the divider, the four LO drivers and th
 
 You run the record with `make quad-mismatch`. It runs the quadrature bench with 300 fixed-seed mismatch samples at ss_cold and at ss_cold_lowrc, and writes each log to `build/mismatch/`. The bench prints the magnitude of the error (err_deg) and its sign (skew_deg, Q lag minus 90 degrees), and the sigma below is the spread of skew_deg. The bench drives the buffer at 0.55 V differential peak, below the smallest tank amplitude at any corner, and lo_core is its extracted layout.
 
+A mismatch sample starts from the operating point with the bias and the VCO rail on and the divider in reset. It releases the divider at 1 ns and reads the last 16 LO cycles before 38 ns, while the nominal runs keep the whole enable sequence and stop at 78 ns. On seeds 1 to 10 at ss_cold the skew of the short run lies within 0.035 degree of the whole sequence and within 0.008 degree of the whole sequence run to 120 ns. The results below were taken with the whole sequence.
+
 ## Results
 
 | Corner | Samples | Sigma of the skew (deg) | Worst sample (deg) | Limit (deg) |

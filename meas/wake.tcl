@@ -89,7 +89,13 @@ lo::run {
     if {!($finalTail > 0.0)} {
         lo::fail "the final VCO tail current is not positive"
     }
-    lo::figure tail_rst_pct [expr {100.0 * [lo::value_at $time $itail $releaseTime] / $finalTail}]
+
+    # Average the tail current over one LO cycle centred on the DIV_RST fall
+    # It ripples by about 3% peak to peak at twice the VCO frequency, so a
+    # single sample there would read the VCO phase rather than the bias.
+    set releaseTail [lo::average $time $itail [expr {$releaseTime - 0.5 * $period}] \
+        [expr {$releaseTime + 0.5 * $period}]]
+    lo::figure tail_rst_pct [expr {100.0 * $releaseTail / $finalTail}]
 
     # Average the supply current over the last 10 ns of the divider reset
     lo::figure idd_reset_ma [expr {1e3 * [lo::average $time [dict get $data idd] [expr {$releaseTime - 10e-9}] $releaseTime]}]

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -232,38 +233,40 @@ def main():
                                     slow=liberty["slow"], fast=liberty["fast"]))
 
     # Run the stock flow stage by stage
-    env = dict(os.environ, WORK_HOME=str(run_dir), TMPDIR=str(run_dir / "tmp"))
-    for stage in STAGES:
-        print(f"flow: {stage}", flush=True)
-        run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={run_dir}", stage],
-            run_dir / f"make_{stage}.log", run_dir, env)
-    results = run_dir / "results/sky130hd" / DESIGN / "base"
-    reports = run_dir / "reports/sky130hd" / DESIGN / "base"
-    logs = run_dir / "logs/sky130hd" / DESIGN / "base"
+    # Keep TMPDIR short, because Yosys's abc can hang on a long one where TERM is unset
+    with tempfile.TemporaryDirectory(prefix="hohlo-flow-", dir="/tmp") as temp:
+        env = dict(os.environ, WORK_HOME=str(run_dir), TMPDIR=temp)
+        for stage in STAGES:
+            print(f"flow: {stage}", flush=True)
+            run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={run_dir}", stage],
+                run_dir / f"make_{stage}.log", run_dir, env)
+        results = run_dir / "results/sky130hd" / DESIGN / "base"
+        reports = run_dir / "reports/sky130hd" / DESIGN / "base"
+        logs = run_dir / "logs/sky130hd" / DESIGN / "base"
 
-    try:
-        # Time each corner alone
-        setups, holds = [], []
-        for corner in CORNERS:
-            print(f"flow: timing the {corner} corner", flush=True)
-            for name in ("6_final.odb", "6_final.spef"):
-                read(results / name)
-            script = run_dir / f"sta_{corner}.tcl"
-            script.write_text(STA.format(liberty=liberty[corner], odb=results / "6_final.odb", sdc=sdc,
-                                         spef=results / "6_final.spef"))
-            log = run_dir / f"sta_{corner}.log"
-            run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)], log, run_dir, env)
-            setup, hold = corner_slacks(read(log))
-            print(f"flow: {corner} setup slack {setup:.4f} ns, hold slack {hold:.4f} ns", flush=True)
-            setups.append(setup)
-            holds.append(hold)
+        try:
+            # Time each corner alone
+            setups, holds = [], []
+            for corner in CORNERS:
+                print(f"flow: timing the {corner} corner", flush=True)
+                for name in ("6_final.odb", "6_final.spef"):
+                    read(results / name)
+                script = run_dir / f"sta_{corner}.tcl"
+                script.write_text(STA.format(liberty=liberty[corner], odb=results / "6_final.odb", sdc=sdc,
+                                             spef=results / "6_final.spef"))
+                log = run_dir / f"sta_{corner}.log"
+                run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)], log, run_dir, env)
+                setup, hold = corner_slacks(read(log))
+                print(f"flow: {corner} setup slack {setup:.4f} ns, hold slack {hold:.4f} ns", flush=True)
+                setups.append(setup)
+                holds.append(hold)
 
-        # Count the routing violations
-        print("flow: reading the detailed-routing DRC report", flush=True)
-        violations = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
-        setup, hold = worst(setups), worst(holds)
-    except ReportError as error:
-        raise SystemExit(f"flow: {error}")
+            # Count the routing violations
+            print("flow: reading the detailed-routing DRC report", flush=True)
+            violations = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
+            setup, hold = worst(setups), worst(holds)
+        except ReportError as error:
+            raise SystemExit(f"flow: {error}")
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")

@@ -38,5 +38,7 @@
 - The wake bench held VCTRL at 0.85 V, so at ss_cold the code nearest 2.44 GHz put the LO at 2.478 GHz, 2 MHz inside the band edge. The bench now sets VCTRL from the code's estimated LO with a KVCO of 200 MHz/V, as a PLL would, and the LO lies within 2.437 to 2.449 GHz at the five corners in `signoff sim` wake runs.
 - The model bench stopped at the ff_cold_high crossing, because the compression sweep drove the RF pins past the switch table at +12 dBm. The sweep now ends at the last power inside the table, provided the gain has already fallen 1 dB there, and the model gives P1dB = +8.0 dBm at that crossing.
 - The tank margin run of both corners side by side failed at its second corner, because signoff refuses a second run of one configuration in the same output folder. Each corner now has its own `--out` folder.
-- The tank runs read the LO about 3.5 MHz low at 4 ps steps. The trapezoidal rule lowers an oscillator's frequency by about (w h)^2 / 12, 0.14% at 4.9 GHz and 4 ps, and halving the step moved the 2.400 GHz point by 8 to 13 mV at ss_cold, more than a tenth of its 58 mV margin to the window. The tank's noise kick also set a breakpoint every 10 ps, which doubled the time points. The runs now take 2 ps steps and start the tank with a short current pulse, and they are 10 ns long with a 2 ns window, because the varactor gates settle on their resistors within about 8 ns. A run costs 14 s in place of 22 s at ss_cold, and 1 ps steps or a 14 ns run move the band edges by at most 2.5 mV (`doc/bench_times.md`).
+- The tank runs read the LO about 3.5 MHz low at 4 ps steps. The trapezoidal rule lowers an oscillator's frequency by about (w h)^2 / 12, 0.14% at 4.9 GHz and 4 ps, and halving the step moved the VCO by 3.3 to 5.5 MHz at code 0, which at the KVCO of ss_cold moves the 2.400 GHz point by about 8 to 13 mV, more than a tenth of its 58 mV margin to the window. The tank's noise kick also set a breakpoint every 10 ps, which doubled the time points. The runs now take 2 ps steps and start the tank with a short current pulse, and they are 10 ns long with a 2 ns window, because the varactor gates settle on their resistors within about 8 ns. A run costs 14 s in place of 22 s at ss_cold, and 1 ps steps or a 14 ns run move the band edges by at most 2.5 mV (`doc/bench_times.md`).
 - The quadrature bench's 60 mismatch samples took most of its CI time, at 78 ns each. They now start from the operating point with the bias and the VCO rail on and the divider in reset, release it at 1 ns and stop at 38 ns, which takes 13.5 s of CPU in place of 25 s. At 78 ns the whole sequence is not settled either, because VB, VCK and the divider's clock bias still recover from VCO_EN, and on seeds 1 to 10 at ss_cold its skew lies up to 0.03 degree from a 120 ns run. The short runs lie within 0.008 degree of that run. VB settles with a time constant near 17 ns after the release, so a stop at 30 ns left up to 0.025 degree. The gain and leakage benches start the same way and read 20 to 120 ns and 15.6 to 32 ns.
+- About 60% of the wake run's 360 ns lay before VCO_EN, at the 8 ps maximum step and with a noise breakpoint every 10 ps, although the circuit sat in power-down or settled its bias. A trrandom current source with a delay never started in ngspice, so the delayed noise kick is a trrandom voltage source driving a transconductance onto the tank. With steps allowed to grow to 100 ps, the tail current read at the single point where DIV_RST falls swung with the VCO's phase, because it ripples by about 3% at twice the VCO frequency, and read 100.76% in place of 100.0%. It is now averaged over one LO cycle there.
+- A clean-clone `.ci/run` started with an empty environment stalled in the flow's synthesis, because Yosys's abc hangs where TERM is unset and TMPDIR is long, and the flow script set TMPDIR inside its run folder. The flow now takes a short temporary folder under /tmp.

@@ -56,11 +56,11 @@ You choose the band code for each part. Code 0 gives the highest frequency, and 
 
 | Corner | Code | 2.400 GHz at (V) | 2.480 GHz at (V) | KVCO at 2.400 / 2.480 (MHz/V) |
 |---|---|---|---|---|
-| tt | 3 | 0.658 | 1.019 | 178 / 200 |
-| ss_cold | 1 | 0.465 | 0.800 | 214 / 269 |
-| ff_hot | 5 | 0.692 | 1.101 | 181 / 140 |
-| ss_cold_lowrc | 5 | 0.489 | 0.843 | 183 / 217 |
-| ff_hot_low | 5 | 0.631 | 1.034 | 197 / 125 |
+| tt | 3 | 0.650 | 1.013 | 178 / 218 |
+| ss_cold | 1 | 0.458 | 0.793 | 217 / 265 |
+| ff_hot | 5 | 0.684 | 1.090 | 181 / 148 |
+| ss_cold_lowrc | 5 | 0.481 | 0.837 | 184 / 215 |
+| ff_hot_low | 5 | 0.625 | 1.026 | 198 / 130 |
 
 These come from the tune bench in the last whole sign-off run (schematic tank, extracted lo_core). At ss_cold the band sits lowest, because VVAR there meets the headroom of its source at 1.62 V.
 
@@ -78,46 +78,46 @@ The source column says where each figure comes from. "Schematic blocks, extracte
 
 | Row | Limit | Min | Typ (tt) | Max | Worst of 30 samples | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Divided LO at Vctrl = 0.2 V, in the band code chosen to cover 2.400 to 2.480 GHz | max 2.4 | 2.312 | 2.312 | 2.34 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
-| Divided LO at Vctrl = 1.6 V, in the same band code | min 2.48 | 2.5 | 2.519 | 2.551 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| Lower of the divided LO at Vctrl = 0.2 V and at 1.6 V, in the band code chosen to cover 2.400 to 2.480 GHz | max 2.4 | 2.313 | 2.313 | 2.341 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| Higher of the divided LO at Vctrl = 0.2 V and at 1.6 V, in the same band code | min 2.48 | 2.501 | 2.52 | 2.553 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
 | PD low to LO_READY, worst phase of PD against CLK32 | max 250 | 188.6 | 188.6 | 188.7 |  | ns | schematic blocks, extracted lo_core (wake bench) |
-| Smallest swing of I, Ib, Q and Qb at the LO driver outputs at LO_READY, as a share of VDD | min 90 | 95.58 | 100 | 100 |  | % | schematic blocks, extracted lo_core (wake bench) |
-| Quadrature error of the LO at LO_READY | max 10 | 0.0407 | 0.06912 | 0.1408 |  | deg | schematic blocks, extracted lo_core (wake bench) |
+| Smallest swing of I, Ib, Q and Qb at the LO driver outputs at LO_READY, as a share of VDD | min 90 | 95.6 | 100 | 100 |  | % | schematic blocks, extracted lo_core (wake bench) |
+| Quadrature error of the LO at LO_READY | max 10 | 0.04053 | 0.07032 | 0.1384 |  | deg | schematic blocks, extracted lo_core (wake bench) |
 | PD low until LO_READY is high and I and Q are at full swing and within 10 degrees of quadrature, typical corner | max 250 | 188.6 | 188.6 | 188.6 |  | ns | schematic blocks, extracted lo_core (wake bench) |
 | Quadrature error of the LO at the quads | max 3 | 0.03988 | 0.06965 | 0.1391 |  | deg | schematic blocks, extracted lo_core (quad bench) |
-| Quadrature error with no trim, every mismatch sample at 1.62 V, slow, -20 C | max 5 |  |  |  | 2.109 | deg | schematic blocks, extracted lo_core (quad bench) |
-| Differential RF at the quads to differential IF, the lower of I and Q | min -6 | -3.924 | -3.696 | -3.606 |  | dB | schematic blocks, extracted lo_core (gain bench) |
-| Magnitude of the I/Q conversion-gain difference | max 0.5 | 0.02119 | 0.03408 | 0.05613 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Quadrature error with no trim, every mismatch sample at 1.62 V, slow, -20 C | max 5 |  |  |  | 2.108 | deg | schematic blocks, extracted lo_core (quad bench) |
+| Differential RF at the quads to differential IF, the lower of I and Q | min -6 | -3.907 | -3.683 | -3.6 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Magnitude of the I/Q conversion-gain difference | max 0.5 | 0.002022 | 0.009804 | 0.009804 |  | dB | schematic blocks, extracted lo_core (gain bench) |
 | Active supply current after LO_READY, bench current excluded | max 16 | 11.43 | 11.43 | 11.43 |  | mA | schematic blocks, extracted lo_core (wake bench) |
 | Current into VDD and IBIAS with PD high and CLK32 running, logic included as transistors | max 5 | 0.377 |  | 0.377 |  | uA | schematic blocks, extracted lo_core (pd bench) |
 | Smallest loop phase margin of the LO drivers' self-biased input stages | min 60 | 79.98 | 94.05 | 98.52 |  | deg | schematic stage, extracted wire load (loop bench) |
-| Model against transistors, divided LO at Vctrl = 0.9 V | max 1 | 0.09367 | 0.164 | 0.164 |  | % | model against the schematic tank with extracted lo_core (model bench) |
+| Model against transistors, divided LO at Vctrl = 0.9 V | max 1 | 0.03541 | 0.09882 | 0.09882 |  | % | model against the schematic tank with extracted lo_core (model bench) |
 | Failed checks of the self-checking sequencer bench | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 | Outputs unknown after reset | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 | Worst setup slack of the routed sequencer, slow and fast | min 0 | 1.986 | 1.986 | 1.986 |  |  | routed sequencer (flow bench) |
 | Worst hold slack of the routed sequencer, slow and fast | min 0 | 0.1971 | 0.1971 | 0.1971 |  |  | routed sequencer (flow bench) |
 | Detailed-routing violations of the routed sequencer | max 0 | 0 | 0 | 0 |  |  | routed sequencer (flow bench) |
 | Input 1 dB compression point, from the model | min -6 | 4.971 | 4.971 | 4.971 |  | dBm | model (model bench) |
-| LO leakage at the RF port into 50 ohm, extracted core | max -50 | -59.71 | -58.63 | -58.34 |  | dBm | schematic blocks, extracted lo_core (leak bench) |
+| LO leakage at the RF port into 50 ohm, extracted core | max -50 | -59.98 | -58.8 | -58.44 |  | dBm | schematic blocks, extracted lo_core (leak bench) |
 | At LO_READY the tank is at 90% of its final amplitude and the LO is half the VCO frequency within 0.5%, so a divider running free is not taken for an LO | min 1 | 1 | 1 | 1 |  |  | schematic blocks, extracted lo_core (wake bench) |
-| LO at LO_READY with the band code nearest 2.44 GHz at VCTRL = 0.85 V and the VCTRL that the wake bench sets from it, so the wake figures are taken inside the 802.15.4 band | min 2.4 to max 2.48 | 2.437 | 2.449 | 2.449 |  | GHz | schematic blocks, extracted lo_core (wake bench) |
-| Highest gated rail over the 2 ns before PD falls, so no header is partly on in power-down | min -50 to max 50 | 8.215e-05 | 0.0001405 | 0.00117 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| VCO tail current when DIV_RST falls, as a share of its final value | min 95 to max 105 | 98.3 | 100.8 | 100.8 |  | % | schematic blocks, extracted lo_core (wake bench) |
-| VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.748 | 6.27 | 9.107 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| VCTRL at which the LO is 2.400 GHz in the chosen band code, inside the 0.4 V low end that a charge pump holds at 1.62 V | min 0.4 | 0.4649 | 0.6579 | 0.6916 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| VCTRL at which the LO is 2.480 GHz in the same band code, inside the 1.4 V high end that a charge pump holds | max 1.4 | 0.7995 | 1.019 | 1.101 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| VCTRL from 2.400 to 2.480 GHz in the chosen band code, so the mean in-band KVCO is at most 267 MHz/V at the LO | min 0.3 | 0.3346 | 0.3615 | 0.4089 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| LO at LO_READY with the band code nearest 2.44 GHz at VCTRL = 0.85 V and the VCTRL that the wake bench sets from it, so the wake figures are taken inside the 802.15.4 band | min 2.4 to max 2.48 | 2.437 | 2.448 | 2.448 |  | GHz | schematic blocks, extracted lo_core (wake bench) |
+| Highest gated rail over the 2 ns before PD falls, so no header is partly on in power-down | min -50 to max 50 | 6.512e-05 | 8.924e-05 | 0.00113 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| VCO tail current when DIV_RST falls, as a share of its final value | min 95 to max 105 | 100 | 100 | 100 |  | % | schematic blocks, extracted lo_core (wake bench) |
+| VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.674 | 6.211 | 9.311 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| VCTRL at which the LO is 2.400 GHz in the chosen band code, inside the 0.4 V low end that a charge pump holds at 1.62 V | min 0.4 | 0.4579 | 0.65 | 0.684 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| VCTRL at which the LO is 2.480 GHz in the same band code, inside the 1.4 V high end that a charge pump holds | max 1.4 | 0.7933 | 1.013 | 1.09 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| VCTRL from 2.400 to 2.480 GHz in the chosen band code, so the mean in-band KVCO is at most 267 MHz/V at the LO | min 0.3 | 0.3355 | 0.363 | 0.4064 |  | V | schematic blocks, extracted lo_core (tune bench) |
 | Chosen band code, so a code is spare on each side of it for the tank's parasitics | min 1 to max 6 | 1 | 3 | 5 |  |  | schematic blocks, extracted lo_core (tune bench) |
-| Fractional band code that puts the LO at 2.440 GHz at VCTRL = 0.85 V, from the tank at both ends of the bank | min 1 to max 6 | 1.647 | 2.873 | 5.805 |  |  | schematic blocks, extracted lo_core (bank bench) |
-| Smallest differential tank amplitude over the tuning runs of the chosen band code, at or above the 0.55 V differential peak that the LO benches drive the buffer with | min 0.55 | 0.6622 | 0.723 | 0.771 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 1.373 | 1.565 | 1.565 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.306 | 1.54 | 1.543 |  | V | schematic blocks, extracted lo_core (wake bench) |
-| Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.77 | -37.39 | -25.1 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Fractional band code that puts the LO at 2.440 GHz at VCTRL = 0.85 V, from the tank at both ends of the bank | min 1 to max 6 | 1.665 | 2.894 | 5.832 |  |  | schematic blocks, extracted lo_core (bank bench) |
+| Smallest differential tank amplitude over the tuning runs of the chosen band code, at or above the 0.55 V differential peak that the LO benches drive the buffer with | min 0.55 | 0.6642 | 0.7255 | 0.774 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 1.374 | 1.566 | 1.566 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.304 | 1.54 | 1.543 |  | V | schematic blocks, extracted lo_core (wake bench) |
+| Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.79 | -37.21 | -25.1 |  | mV | schematic blocks, extracted lo_core (wake bench) |
 | Highest quad gate over the quad bench, divider release included, at ss, 1.98 V, -20 C, the crossing where the gates once reached 2.17 V | max 1.98 | 1.803 |  | 1.803 |  | V | schematic blocks, extracted lo_core (quad bench) |
 | Highest RSTI over the quad bench, from VCO_EN through the divider release, at ss, 1.98 V, -20 C, against the 1.98 V device maximum of the reset gates | max 1.98 | 1.96 |  | 1.96 |  | V | schematic blocks, extracted lo_core (quad bench) |
 | VDD minus the IBIAS pin voltage while awake, the room left for a cascoded PMOS bench source with two saturation voltages of about 0.2 V | min 400 | 619.8 | 809.5 | 999.3 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.268 | 1.399 | 1.524 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Model's input P1dB minus that of a transistor sweep of the gain bench at four RF levels, both from the available power of the 50 ohm sides | min -1 to max 1 | -0.365 | -0.365 | -0.365 |  | dB | model against the gain bench's circuit with extracted lo_core (compress bench) |
+| Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.27 | 1.401 | 1.526 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Model's input P1dB minus that of a transistor sweep of the gain bench at four RF levels, both from the available power of the 50 ohm sides | min -1 to max 1 | -0.2726 | -0.2726 | -0.2726 |  | dB | model against the gain bench's circuit with extracted lo_core (compress bench) |
 | Episodes of LO_READY high with VCO_EN low after power-ups from random register states, with PD high and with PD low | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 
 model_agreement takes the worse of VCTRL = 0.9 V and the steepest simulated VCTRL of the chosen code. The table was printed by `python3 scripts/plot_datasheet.py table` from that run's `spec/values.csv`. The same script, run without an argument, made the wake-up, tuning and compression plots from that run's wake waveform at tt and the model's tuning map and compression sweep at tt, and each PNG names the script in a comment. The layout plot comes from `scripts/plot_layout.py`.

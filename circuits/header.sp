@@ -10,5 +10,5 @@ XP VRAIL ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 m={40*units} ad=1.45
 XPD VRAIL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one per unit, empties 3.4 pF in tens of ns, off-state leak far below the header's
 
 * Decouple the rail
-XD VRAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m={20*units} ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3.4 pF a unit, short channel keeps its resistance low at 5 GHz
+XD VSS VRAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m={20*units} ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3.4 pF a unit, short channel keeps its resistance low at 5 GHz
 .ends header

@@ -10,9 +10,9 @@ XS VDD VSS PD CLK32 BIAS_EN VCO_EN DIV_RST READY hohlo_seq
 XR READY VSS VSS VDD VDD LO_READY sky130_fd_sc_hd__buf_2
 
 * Oscillate at twice the LO
-XV VDDV VSS TP TN NBIAS VCTRL VVAR BAND0 BAND1 BAND2 vco
+XV VDDV VSS TP TN NBIAS VCTRL VVAR1 VVAR2 BAND0 BAND1 BAND2 vco
 XL TP TN VDDV coil
 
 * Everything after the tank
-XC VDD VSS BIAS_EN VCO_EN DIV_RST IBIAS TP TN VDDV NBIAS VVAR RFP RFN IP IN QP QN lo_chain
+XC VDD VSS BIAS_EN VCO_EN DIV_RST IBIAS TP TN VDDV NBIAS VVAR1 VVAR2 RFP RFN IP IN QP QN lo_chain
 .ends hohlo

@@ -4,7 +4,7 @@
 .include buffer.sp
 .include lo_core.sp
 
-.subckt lo_chain VDD VSS BIAS_EN VCO_EN DIV_RST IBIAS TP TN VDDV NBIAS VVAR RFP RFN IP IN QP QN
+.subckt lo_chain VDD VSS BIAS_EN VCO_EN DIV_RST IBIAS TP TN VDDV NBIAS VVAR1 VVAR2 RFP RFN IP IN QP QN
 
 * Buffer the enables on VDD
 XE1 BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
@@ -23,11 +23,11 @@ XCR RSTI VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, a few times the 
 
 * Gate the bias, VCO and divider domains
 XHB VDD VDDB BIAS_ENB VSS header units=1
-XHV VDD VDDV VCO_ENB VSS header units=3
+XHV VDD VDDV VCO_ENB VSS header units=8
 XHD VDD VDDD VCO_ENB VSS header units=4
 
 * Bias the tails, varactor, clock switches and quad gates
-XB VDD VDDB VSS IBIAS BIAS_ENI BIAS_ENB VCO_ENI VCO_ENB NBIAS VVAR VB VCK bias
+XB VDD VDDB VSS IBIAS BIAS_ENI BIAS_ENB VCO_ENI VCO_ENB DIV_RST NBIAS VVAR1 VVAR2 VB VCK bias
 
 * Buffer the tank and make the LO
 XBF VDDV VSS TP TN CKP CKN NBIAS buffer

@@ -1,5 +1,5 @@
 * LC oscillator core
-.subckt vco VDDV VSS TP TN NBIAS VCTRL VVAR B0 B1 B2
+.subckt vco VDDV VSS TP TN NBIAS VCTRL VVAR1 VVAR2 B0 B1 B2
 
 * Cross-couple the pair on the tank
 XM1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ start-up loop gain above two at ss_cold
@@ -8,41 +8,57 @@ XM2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42
 * Mirror the bias diode into the tail
 XM3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 copies of the 100 uA diode unit, 2.5 mA keeps 0.6 V of swing in the top codes at ss_cold
 
-* Couple the varactor gates to the tank
-* Keep the gate bias resistors near 2.6 kohm. VDDV rising kicks the gates up through the
-* coupling MIM, and these resistors set how fast they return to their bias.
-XC1 TP GP sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 1.5 times the section maximum, so the gate sees most of the swing
-XC2 TN GN sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matched to XC1
-XR1 GP VVAR VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ about 2.6 kohm
-XR2 GN VVAR VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ matched to XR1
-XC5 TP GPL sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same coupling for the low section
-XC6 TN GNL sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matched to XC5
-XR5 GPL VVARL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ same settling as XR1
-XR6 GNL VVARL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ matched to XR5
+* Tune with inversion-mode varactors in three staggered sections
+* VCTRL biases every varactor gate through its resistor, and each section's
+* channel sits at its own fixed level, so each C-V step lies a threshold above
+* that level and none rides on the supply. The steps near 0.55, 0.95 and
+* 1.35 V at tt, smeared by the gate swing, spread one slope over the
+* control window. The LO falls as VCTRL rises.
+* Keep the gate resistors near 2.6 kohm. VDDV rising kicks the gates up through
+* the coupling MIM, and these resistors set how fast they return to VCTRL.
 
-* Bias the low section at 0.6 VVAR
-* The two sections step about 0.55 V apart, so their C-V steps add to one
-* broad slope over the control range and no part of it is steeper than the
-* PLL can take.
-XRA VVAR VVARL VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 30 uA from VVAR
-XRB VVARL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60 $ about 29 kohm, ratio 0.6 tracks VVAR
-XCL VVARL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.7 pF holds VVARL against the gate charge
+* Low section, channel on VSS
+XCLP TP GLP sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ about 1.5 times the section maximum, so the gate sees most of the swing
+XCLN TN GLN sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ matched to XCLP
+XRLP GLP VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ about 2.6 kohm
+XRLN GLN VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ matched to XRLP
+XMLP VSS GLP VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=5 ad=7.83 as=7.83 pd=55.6 ps=55.6 $ wider than the middle section, its step has no room below it
+XMLN VSS GLN VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=5 ad=7.83 as=7.83 pd=55.6 ps=55.6 $ matched to XMLP
 
-* Tune with inversion-mode varactors in two staggered sections
-XM4 VCTRL GP VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ high section, both sections give about 210 MHz per code at tt
-XM5 VCTRL GN VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ matched to XM4
-XM6 VCTRL GPL VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ low section, same device as the high one
-XM7 VCTRL GNL VCTRL VSS sky130_fd_pr__nfet_01v8 w=62 l=0.5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ matched to XM6
+* Middle section, channel on VVAR1
+XCMP TP GMP sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ same coupling ratio as the low section
+XCMN TN GMN sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ matched to XCMP
+XRMP GMP VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ same settling as XRLP
+XRMN GMN VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ matched to XRMP
+XMMP VVAR1 GMP VVAR1 VSS sky130_fd_pr__nfet_01v8 w=49 l=0.5 nf=5 ad=7.11 as=7.11 pd=50.5 ps=50.5 $ about 200 MHz/V at the LO across the window with the other two
+XMMN VVAR1 GMN VVAR1 VSS sky130_fd_pr__nfet_01v8 w=49 l=0.5 nf=5 ad=7.11 as=7.11 pd=50.5 ps=50.5 $ matched to XMMP
+
+* High section, channel on VVAR2
+XCHP TP GHP sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ same coupling ratio as the low section
+XCHN TN GHN sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ matched to XCHP
+XRHP GHP VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ same settling as XRLP
+XRHN GHN VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ matched to XRHP
+XMHP VVAR2 GHP VVAR2 VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=5 ad=7.83 as=7.83 pd=55.6 ps=55.6 $ wider than the middle section, holds the slope at the top of the window
+XMHN VVAR2 GHN VVAR2 VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=5 ad=7.83 as=7.83 pd=55.6 ps=55.6 $ matched to XMHP
+
+* Decouple the channel levels at the varactors
+* Each section draws its channel charge at twice the VCO frequency, several mA
+* peak. The MIMs take it, because the long MOS caps are resistive there. With
+* MOS caps alone VVAR1 rippled 34 mV peak to peak and fell 15 mV when the
+* filter bypass opened. The MOS caps are the filter's bulk capacitance.
+XCR1 VVAR1 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 3 pF, ripple near 4 mV peak to peak
+XCR2 VVAR2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, the high section's gates swing less against its channel
+XCV1 VSS VVAR1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 7 pF at 0.33 V and ss_cold, in depletion
+XCV2 VSS VVAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5.7 pF at 0.72 V and ss_cold
 
 * Add the fixed tank capacitance
-XC3 TP TN sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ centres the bank between code 1.6 at ss_cold and 5.8 at ss_cold_lowrc
-XC4 TN TP sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ reversed copy of XC3 for symmetric plate parasitics
+XC3 TP TN sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55 $ centres the bank between code 1.8 at the high-RC crossings and 5.1 at ss_cold_lowrc
+XC4 TN TP sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55 $ reversed copy of XC3 for symmetric plate parasitics
 
 * Lower the frequency with each high band bit
 * Each band node sits at 0.6 VDDV on its own poly divider, so an open switch stays
-* reverse biased and its drain peaks near 1.6 V at ff_hot. The nodes are not biased
-* from VVAR, because the on switches would pull VVAR down and VVAR is already up
-* when VDDV rises and kicks the nodes through the MIM.
+* reverse biased and its drain peaks near 1.6 V at ff_hot. The divider follows
+* VDDV, so the nodes rise with the rail that kicks them through the MIM.
 
 * Switch band bit 0
 XCP00 TP BANDP0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ unit step, 50 MHz or more at the low end of the bank

@@ -22,7 +22,8 @@ lo::run {
     # Read the run
     set vdd [lo::environment SIGNOFF_VDD]
     set data [lo::read_data [lo::data_file wake.dat] time \
-        {pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb vddv vddd vddb itail ibias rsti}]
+        {pd ready rst li lib lq lqb gi gib gq gqb tp tn idd vb vddv vddd vddb itail ibias rsti
+         vvar1 vvar2 ladder1 ladder2}]
     set time [dict get $data time]
     set runEnd [lindex $time end]
 
@@ -102,6 +103,19 @@ lo::run {
     set vb [dict get $data vb]
     set vbReady [lo::average $time $vb $start $stop]
     lo::figure vb_err_mv [expr {1e3 * ($vbReady - [lo::average $time $vb $tailStart $runEnd])}]
+
+    # Compare the filtered varactor levels with their ladder at LO_READY
+    # The filter holds what the bypass left when DIV_RST fell, so the error
+    # with the larger magnitude is the LO offset that the PLL takes over.
+    set levelError 0.0
+    foreach level {vvar1 vvar2} ladder {ladder1 ladder2} {
+        set error [expr {[lo::average $time [dict get $data $level] $start $stop]
+            - [lo::average $time [dict get $data $ladder] $start $stop]}]
+        if {abs($error) > abs($levelError)} {
+            set levelError $error
+        }
+    }
+    lo::figure vvar_err_mv [expr {1e3 * $levelError}]
 
     # Check device stress, the LO_READY undershoot and the bias pin
     # The quad gates, the reset net and LO_READY are watched from PD release to the end

@@ -38,6 +38,9 @@ STEPS_PER_PERIOD = 64
 # Points of the describing-function average over one cycle
 CYCLE_POINTS = 1024
 
+# Bias step of the section gains
+SECTION_STEP_V = 0.01
+
 
 # Reading block simulations
 
@@ -106,7 +109,7 @@ def read_admittance(path):
 
 
 MANIFEST_FIELDS = {
-    "setting": 3, "operating": 2, "fixed": 3, "varactor": 5, "coupling": 4,
+    "setting": 3, "operating": 2, "fixed": 3, "varactor": 4, "coupling": 4,
     "varactor_ac": 5, "band": 5, "coil": 2, "switch": 2, "gate": 2, "hold": 2,
 }
 
@@ -221,7 +224,7 @@ def describing_capacitance(gate_voltage, charge, coupling, bias, amplitude):
 
     The tank end swings as amplitude*sin(theta). The coupling capacitor and
     the varactor carry the same charge, and the gate's mean stays at the bias
-    because the bias resistor carries no DC. The result is the fundamental of
+    because the gate resistor carries no DC. The result is the fundamental of
     that charge over the amplitude.
     """
     gate_voltage = np.asarray(gate_voltage, dtype=float)
@@ -260,11 +263,18 @@ def describing_capacitance(gate_voltage, charge, coupling, bias, amplitude):
 
 
 class VaractorSection:
-    """Varactors on one bias node, one on each tank side behind its coupling capacitor."""
+    """Varactors on one channel net, one on each tank side behind its coupling capacitor.
+
+    Each gate is tied to the control voltage by its resistor and the channel
+    sits at a fixed level, so one charge curve a side, against the gate
+    voltage, serves every control voltage. The gate's bias is the control
+    voltage, and its conductance is taken at each one.
+    """
 
     def __init__(self, name, values, controls):
         self.name = name
-        self.bias = float(values["bias_v"])
+        self.channel = float(values["channel_v"])
+        self.controls = np.asarray(controls, dtype=float)
         self.gate_voltage = np.array(values["gate_v"], dtype=float)
         self.charge = {side: np.array(values[side]["charge_c"], dtype=float) for side in "pn"}
         self.coupling = {side: float(values[side]["coupling_f"]) for side in "pn"}
@@ -272,26 +282,31 @@ class VaractorSection:
         grid = self.gate_voltage
         if grid.ndim != 1 or len(grid) < 2 or not np.all(np.isfinite(grid)):
             raise ModelError(f"varactor section {name} gate needs two or more finite values")
-        if not math.isfinite(self.bias):
-            raise ModelError(f"varactor section {name} bias is not finite")
+        if not math.isfinite(self.channel):
+            raise ModelError(f"varactor section {name} channel level is not finite")
+        if not (grid[0] < self.controls.min() and self.controls.max() < grid[-1]):
+            raise ModelError(f"the charge curves of varactor section {name} do not span every control voltage")
         for side in "pn":
-            if self.charge[side].shape != (len(controls), len(self.gate_voltage)):
-                raise ModelError(f"varactor section {name} side {side} needs one charge curve per control voltage")
-            if len(self.conductance[side]) != len(controls):
+            if self.charge[side].shape != grid.shape:
+                raise ModelError(f"varactor section {name} side {side} needs one charge value per gate voltage")
+            if self.conductance[side].shape != self.controls.shape:
                 raise ModelError(f"varactor section {name} side {side} needs one conductance per control voltage")
             if not self.coupling[side] > 0:
                 raise ModelError(f"varactor section {name} side {side} coupling capacitance is not positive")
 
-    def admittance(self, index, amplitude, omega):
+    def admittance(self, index, amplitude, omega, offset=0.0):
         """Differential large-signal admittance at one simulated control voltage.
 
-        Each side sees half of the differential swing, and the two sides are
-        in series across the tank.
+        The gate's bias is the control voltage, moved by the offset when the
+        section's gate-to-channel bias is perturbed. Each side sees half of
+        the differential swing, and the two sides are in series across the
+        tank.
         """
+        bias = self.controls[index] + offset
         sides = {}
         for side in "pn":
-            capacitance = describing_capacitance(self.gate_voltage, self.charge[side][index],
-                                                 self.coupling[side], self.bias, amplitude / 2.0)
+            capacitance = describing_capacitance(self.gate_voltage, self.charge[side],
+                                                 self.coupling[side], bias, amplitude / 2.0)
             sides[side] = complex(self.conductance[side][index], omega * capacitance)
         return series(sides["p"], sides["n"])
 
@@ -364,18 +379,24 @@ class Tank:
             total += series(self.band["p"][bit][state], self.band["n"][bit][state])
         return total
 
-    def varactor(self, control, amplitude):
+    def varactor(self, control, amplitude, offsets=None):
         """Differential large-signal capacitance and conductance of every varactor section.
 
-        The sections sit in parallel across the tank, so their admittances add.
+        The sections sit in parallel across the tank, so their admittances
+        add. Offsets, by section name, move a section's gate bias.
         """
         index = int(np.argmin(np.abs(self.controls - control)))
         if abs(self.controls[index] - control) > 1e-6:
             raise ModelError(f"control voltage {control} V was not simulated")
-        total = sum(section.admittance(index, amplitude, self.omega) for section in self.sections)
+        offsets = offsets or {}
+        unknown = set(offsets) - {section.name for section in self.sections}
+        if unknown:
+            raise ModelError(f"no varactor section {' '.join(sorted(unknown))}")
+        total = sum(section.admittance(index, amplitude, self.omega, offsets.get(section.name, 0.0))
+                    for section in self.sections)
         return total.imag / self.omega, total.real
 
-    def solve(self, code, control):
+    def solve(self, code, control, offsets=None):
         """Oscillation frequency and amplitude of one code and control voltage.
 
         The frequency makes the tank's susceptance vanish, and the amplitude
@@ -387,7 +408,7 @@ class Tank:
         frequency = self.frequency
         for _ in range(100):
             fixed_capacitance, fixed_conductance = self.fixed(amplitude)
-            varactor_capacitance, varactor_conductance = self.varactor(control, amplitude)
+            varactor_capacitance, varactor_conductance = self.varactor(control, amplitude, offsets)
             capacitance = fixed_capacitance + band_capacitance + varactor_capacitance
             inductance, resistance = self.coil(frequency)
             next_frequency = lc_frequency(inductance, capacitance, resistance)
@@ -420,6 +441,20 @@ class Tank:
 def tuning_map(tank):
     """Solve every band code at every simulated control voltage."""
     return [tank.solve(code, float(control)) for code in range(8) for control in tank.controls]
+
+
+def section_gains(tank, code, control, step=SECTION_STEP_V):
+    """LO gain of each section's gate-to-channel bias, in Hz/V.
+
+    Each section's gate bias moves by a step either way with the others held,
+    and the gain is the central difference of the LO.
+    """
+    gains = {}
+    for section in tank.sections:
+        up = tank.solve(code, control, {section.name: step})["f_lo_hz"]
+        down = tank.solve(code, control, {section.name: -step})["f_lo_hz"]
+        gains[section.name] = (up - down) / (2.0 * step)
+    return gains
 
 
 def nearest_code(rows, control, target):
@@ -699,7 +734,7 @@ def fit_settings(entries):
     parameters = {"corner": settings["corner"], "vdd_v": number(settings["vdd"], "VDD"),
                   "tank_frequency_hz": number(settings["tank_frequency"], "tank frequency"),
                   "lo_frequency_hz": number(settings["lo_frequency"], "LO frequency")}
-    parameters["operating"] = read_single(entries["operating"][()], ["vvar", "vddv", "vb", "nbias", "tail"])
+    parameters["operating"] = read_single(entries["operating"][()], ["vvar1", "vvar2", "vddv", "vb", "nbias", "tail"])
     return parameters
 
 
@@ -777,67 +812,60 @@ def fit_coil(path):
 
 
 def fit_varactors(entries, omega):
-    """Charge curves, coupling, loss and bias of every varactor section.
+    """Charge curves, coupling, loss and channel level of every varactor section.
 
-    A section is named by its bias node, and its bias is the operating
-    point's bias_NODE value.
+    A section is named by its channel net, and its level is the operating
+    point's channel_NET value. Each side has one charge curve and one
+    small-signal conductance per control voltage.
     """
     names = sorted({key[0] for kind in ("varactor", "coupling", "varactor_ac") for key in entries[kind]})
     if not names:
         raise ModelError("the manifest lists no varactor section")
-    controls = {}
-    for kind in ("varactor", "varactor_ac"):
-        for name in names:
-            for side in "pn":
-                found = sorted(number(key[2], f"{kind} control") for key in entries[kind] if key[:2] == (name, side))
-                controls[(kind, name, side)] = found
-    reference = controls[("varactor", names[0], "p")]
-    if len(reference) < 2:
-        raise ModelError(f"varactor section {names[0]} has {len(reference)} control voltages, two or more needed")
-    for (kind, name, side), found in controls.items():
-        if found != reference:
-            raise ModelError(f"the {kind} entries of section {name} side {side} do not share"
-                             f" the control voltages of section {names[0]}")
     for name in names:
         for side in "pn":
-            if (name, side) not in entries["coupling"]:
-                raise ModelError(f"manifest has no coupling entry {name} {side}")
-    biases = read_single(entries["operating"][()], [f"bias_{name}" for name in names])
+            for kind in ("varactor", "coupling"):
+                if (name, side) not in entries[kind]:
+                    raise ModelError(f"manifest has no {kind} entry {name} {side}")
+    controls = {(name, side): sorted(number(key[2], "varactor_ac control") for key in entries["varactor_ac"]
+                                     if key[:2] == (name, side))
+                for name in names for side in "pn"}
+    reference = controls[(names[0], "p")]
+    if len(reference) < 2:
+        raise ModelError(f"varactor section {names[0]} has {len(reference)} control voltages, two or more needed")
+    for (name, side), found in controls.items():
+        if found != reference:
+            raise ModelError(f"the varactor_ac entries of section {name} side {side} do not share"
+                             f" the control voltages of section {names[0]}")
+    levels = read_single(entries["operating"][()], [f"channel_{name}" for name in names])
     sections = {}
     for name in names:
         sections[name] = fit_section(entries, omega, name, reference)
-        sections[name]["bias_v"] = biases[f"bias_{name}"]
+        sections[name]["channel_v"] = levels[f"channel_{name}"]
     return {"control_v": reference, "sections": sections}
 
 
 def fit_section(entries, omega, name, controls):
     """Charge curves on a shared grid, coupling and loss of one section's two sides."""
     curves = {}
-    low = -math.inf
-    high = math.inf
     for side in "pn":
-        for control in controls:
-            key = next(key for key in entries["varactor"] if key[:2] == (name, side) and float(key[2]) == control)
-            data = read_columns(entries["varactor"][key], ["time", "voltage", "current"])
-            charge = charge_curve(data["time"], data["voltage"], data["current"])
-            curves[(side, control)] = (data["voltage"], charge)
-            low = max(low, data["voltage"][0])
-            high = min(high, data["voltage"][-1])
+        data = read_columns(entries["varactor"][(name, side)], ["time", "voltage", "current"])
+        curves[side] = (data["voltage"], charge_curve(data["time"], data["voltage"], data["current"]))
+    low = max(voltage[0] for voltage, _ in curves.values())
+    high = min(voltage[-1] for voltage, _ in curves.values())
     grid = np.arange(math.ceil(low / 0.005) * 0.005, high, 0.005)
     if len(grid) < 10:
         raise ModelError(f"the varactor ramps of section {name} share too little range")
     result = {"gate_v": grid.tolist()}
     for side in "pn":
         _, admittance = read_admittance(entries["coupling"][(name, side)])
-        charges = []
+        voltage, charge = curves[side]
         conductances = []
         for control in controls:
-            voltage, charge = curves[(side, control)]
-            charges.append(np.interp(grid, voltage, charge).tolist())
             key = next(key for key in entries["varactor_ac"] if key[:2] == (name, side) and float(key[2]) == control)
             _, small = read_admittance(entries["varactor_ac"][key])
             conductances.append(small.real)
-        result[side] = {"coupling_f": admittance.imag / omega, "charge_c": charges, "conductance_s": conductances}
+        result[side] = {"coupling_f": admittance.imag / omega, "charge_c": np.interp(grid, voltage, charge).tolist(),
+                        "conductance_s": conductances}
     return result
 
 
@@ -930,11 +958,16 @@ def run(parameters_path, folder, control, target):
     steep = steepest_control(rows, chosen["band_code"], control)
     print(f"model: code {chosen['band_code']} is steepest at {steep['control_v']:.2f} V,"
           f" {steep['slope_hz_per_v'] / 1e6:.1f} MHz/V, LO {steep['f_lo_hz'] / 1e9:.5f} GHz", flush=True)
+    gains = section_gains(tank, chosen["band_code"], control)
+    for name, gain in gains.items():
+        print(f"model: section {name} moves the LO {gain / 1e6:.1f} MHz/V of its gate-to-channel bias", flush=True)
+    print(f"model: the sections add to {sum(gains.values()) / 1e6:.1f} MHz/V at {control} V", flush=True)
 
     summary = {"corner": tank.corner, "band_code": chosen["band_code"], "control_v": control,
                "f_lo_hz": chosen["f_lo_hz"], "f_vco_hz": chosen["f_vco_hz"],
                "amplitude_v": chosen["amplitude_v"], "steep_control_v": steep["control_v"],
-               "steep_f_lo_hz": steep["f_lo_hz"]}
+               "steep_f_lo_hz": steep["f_lo_hz"], "c_total_f": chosen["c_total_f"],
+               "section_gains_hz_per_v": gains}
     summary.update(compress(parameters, parameters_path, folder))
     with open(os.path.join(folder, "model_summary.json"), "w") as handle:
         json.dump(summary, handle, indent=1)
@@ -949,6 +982,18 @@ def compress(parameters, source, folder):
     print(f"model: input P1dB {compression_point:.2f} dBm, small-signal conversion"
           f" {sweep[0]['conversion_db']:.3f} dB", flush=True)
     return {"p1db_dbm": compression_point, "conversion_db": sweep[0]["conversion_db"]}
+
+
+def summary_value(summary, name, key, source):
+    """One number of a summary, by name or by name and key."""
+    value = summary.get(name) if isinstance(summary, dict) else None
+    what = name
+    if key is not None:
+        value = value.get(key) if isinstance(value, dict) else None
+        what = f"{name} {key}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{source} holds no number {what}")
+    return value
 
 
 def main(arguments):
@@ -968,6 +1013,7 @@ def main(arguments):
     value = commands.add_parser("value")
     value.add_argument("summary")
     value.add_argument("name")
+    value.add_argument("key", nargs="?")
     error = commands.add_parser("error")
     error.add_argument("model", type=float)
     error.add_argument("reference", type=float)
@@ -989,10 +1035,7 @@ def main(arguments):
             with open(os.path.join(options.folder, "model_compression.json"), "w") as handle:
                 json.dump(summary, handle, indent=1)
         elif options.command == "value":
-            summary = read_json(options.summary)
-            if options.name not in summary or not isinstance(summary[options.name], (int, float)):
-                raise ModelError(f"{options.summary} holds no number {options.name}")
-            print(summary[options.name])
+            print(summary_value(read_json(options.summary), options.name, options.key, options.summary))
         else:
             print(f"{percent_error(options.model, options.reference):.6g}")
     except ModelError as problem:

@@ -51,7 +51,7 @@ xin in bench_if_load
 xqp qp bench_if_load
 xqn qn bench_if_load
 
-xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar rfp rfn ip in qp qn lo_chain
+xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar1 vvar2 rfp rfn ip in qp qn lo_chain
 
 .control
 set num_threads=1

@@ -14,6 +14,10 @@ namespace eval model {
     # Control voltages of the tuning map
     variable controls {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
 
+    # Varactor ramp, past the control range by more than the largest gate swing
+    variable rampMargin 1.0
+    variable rampRate 20e6
+
     # LO of the quad blocks, and the tank swing whose run records the quad gate
     variable loFrequency 2.44e9
     variable gateAmplitude 0.6
@@ -22,6 +26,15 @@ namespace eval model {
     variable compareControl 0.9
     variable target 2.44e9
     variable startAmplitude 0.2
+
+    # Phase-noise estimates, offset and Leeson's excess noise factor, which is assumed
+    variable noiseOffset 1e6
+    variable excessNoise 2.0
+
+    # Tank noise sweep with the tail off, points and range
+    variable resonancePoints 101
+    variable resonanceLow 4e9
+    variable resonanceHigh 6e9
 }
 
 # Read one subcircuit of the sign-off netlist as element lines
@@ -195,30 +208,31 @@ vb2 b2 0 0
 vtp tp vddv dc 0 sin(0 @HALF@ @F@)
 vtn tn vddv dc 0 sin(0 -@HALF@ @F@)
 
-xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 model_fixed
+xv vddv 0 tp tn nbias vctrl vvar1 vvar2 b0 b1 b2 model_fixed
 @CHAIN@
 }]]
     return $text
 }
 
 # Find the varactor sections of the vco
-# A varactor is a MOSFET with drain and source on VCTRL. Its gate is coupled
-# to TP or TN by a MIM and tied to its bias node by one resistor, and the two
-# gates on one bias node form a section. The sections come back as a dict of
-# bias node to side to gate net.
+# A varactor is a MOSFET whose drain and source share its channel net. Its
+# gate is coupled to TP or TN by a MIM and tied to VCTRL by one resistor, and
+# the two gates on one channel net form a section. A MOS capacitor whose gate
+# meets neither a tank MIM nor a resistor to VCTRL is left to the fixed part.
+# The sections come back as a dict of channel net to side to gate net.
 proc model::varactor_sections {vcoLines} {
     set sections [dict create]
     foreach line $vcoLines {
         set words [split [string tolower $line]]
         lassign $words name drain gate source
         if {[string index $name 0] ne "x" || ![string match sky130_fd_pr__?fet_* [lindex $words 5]]
-                || $drain ne "vctrl" || $source ne "vctrl"} {
+                || $drain ne $source} {
             continue
         }
 
-        # Find the gate's tank side and bias node
+        # Find the gate's tank side and resistors
         set tanks {}
-        set biases {}
+        set ties {}
         foreach other $vcoLines {
             set fields [split [string tolower $other]]
             set ends [lrange $fields 1 2]
@@ -226,58 +240,71 @@ proc model::varactor_sections {vcoLines} {
                 continue
             }
             set far [lindex $ends [expr {[lindex $ends 0] eq $gate}]]
-            if {[string match sky130_fd_pr__cap_mim_* [lindex $fields 3]] && $far in {tp tn} && $far ni $tanks} {
-                lappend tanks $far
+            if {[string match sky130_fd_pr__cap_mim_* [lindex $fields 3]] && $far in {tp tn}} {
+                if {$far ni $tanks} {
+                    lappend tanks $far
+                }
             } elseif {[string match sky130_fd_pr__res_* [lindex $fields 4]]} {
-                lappend biases $far
+                lappend ties $far
             }
         }
+        if {![llength $tanks] && "vctrl" ni $ties} {
+            continue
+        }
+
+        # Check the coupling and the tie
         if {[llength $tanks] != 1} {
             lo::fail "varactor $name: gate $gate is coupled to [llength $tanks] tank nodes, 1 expected"
         }
-        if {[llength $biases] != 1} {
-            lo::fail "varactor $name: gate $gate has [llength $biases] bias resistors, 1 expected"
+        if {[llength $ties] != 1} {
+            lo::fail "varactor $name: gate $gate has [llength $ties] resistors, 1 expected"
+        }
+        if {[lindex $ties 0] ne "vctrl"} {
+            lo::fail "varactor $name: gate $gate is tied to [lindex $ties 0], vctrl expected"
         }
         set side [expr {$tanks eq "tp" ? "p" : "n"}]
-        set bias [lindex $biases 0]
-        if {[dict exists $sections $bias $side]} {
-            lo::fail "varactor bias $bias holds two gates on side $side\
-                ([dict get $sections $bias $side] and $gate)"
+        if {[dict exists $sections $drain $side]} {
+            lo::fail "varactor channel $drain holds two gates on side $side\
+                ([dict get $sections $drain $side] and $gate)"
         }
-        dict set sections $bias $side $gate
+        dict set sections $drain $side $gate
     }
     if {![dict size $sections]} {
-        lo::fail "the vco holds no varactor with drain and source on vctrl"
+        lo::fail "the vco holds no varactor, a MOSFET on one channel net with its gate coupled to the tank"
     }
-    dict for {bias gates} $sections {
+    dict for {channel gates} $sections {
         if {[dict size $gates] != 2} {
-            lo::fail "varactor bias $bias has a gate on side [dict keys $gates] alone"
+            lo::fail "varactor channel $channel has a gate on side [dict keys $gates] alone"
         }
     }
     return $sections
 }
 
 # Fixed-part lines of the vco, the pair, fixed capacitors and wiring
-# Every varactor gate is left out, but a bias divider that touches no gate stays.
+# Every varactor gate is left out, but a level decoupling that touches no gate stays.
 proc model::fixed_lines {vcoLines sections} {
     set gates {}
-    dict for {bias pair} $sections {
+    dict for {channel pair} $sections {
         lappend gates {*}[dict values $pair]
     }
     select $vcoLines [list {*}$gates bandp0 bandn0 bandp1 bandn1 bandp2 bandn2] 0
 }
 
 # Control lines that write the chain's operating point
-# A bias node inside the vco is read through the fixed part's instance.
+# A channel net inside the vco is read through the fixed part's instance.
 proc model::operating_control {vcoPorts sections} {
     record operating operating.dat
-    set text "op\nlet vvar = v(vvar)\nlet vddv = v(vddv)\nlet vb = v(xdut.vb)\nlet nbias = v(nbias)\n"
-    append text "let tail = -(i(vtp) + i(vtn))\n"
-    set names {vvar vddv vb nbias tail}
-    foreach bias [dict keys $sections] {
-        set node [expr {$bias in $vcoPorts ? $bias : "xv.$bias"}]
-        append text "let bias_$bias = v($node)\n"
-        lappend names bias_$bias
+    set text "op\nlet vvar1 = v(vvar1)\nlet vvar2 = v(vvar2)\nlet vddv = v(vddv)\nlet vb = v(xdut.vb)\n"
+    append text "let nbias = v(nbias)\nlet tail = -(i(vtp) + i(vtn))\n"
+    set names {vvar1 vvar2 vddv vb nbias tail}
+    foreach channel [dict keys $sections] {
+        if {$channel eq "vss"} {
+            append text "let channel_vss = 0\n"
+        } else {
+            set node [expr {$channel in $vcoPorts ? $channel : "xv.$channel"}]
+            append text "let channel_$channel = v($node)\n"
+        }
+        lappend names channel_$channel
     }
     append text "wrdata operating.dat $names\n"
 }
@@ -325,9 +352,22 @@ proc model::fixed_blocks {vcoPorts vcoLines {amplitudes {}}} {
 
 # Read the operating point of the chain
 # The op plot is written as one row under its vector names, and the varactor
-# bias levels follow the fixed names as bias_NODE.
+# channel levels follow the fixed names as channel_NET.
 proc model::operating_point {} {
-    set path [file join $::env(SIGNOFF_DIR) model_blocks operating.dat]
+    set point [read_row [file join $::env(SIGNOFF_DIR) model_blocks operating.dat] {vvar1 vvar2 vddv vb nbias tail}]
+    puts [format "model: VVAR1 %.4f V, VVAR2 %.4f V, VDDV %.4f V, VB %.4f V, tail %.3f mA" \
+        [dict get $point vvar1] [dict get $point vvar2] [dict get $point vddv] [dict get $point vb] \
+        [expr {[dict get $point tail] * 1e3}]]
+    dict for {name value} $point {
+        if {[regexp {^channel_(.+)$} $name -> net]} {
+            puts [format "model: varactor channel %s at %.4f V" $net $value]
+        }
+    }
+    return $point
+}
+
+# Read a wrdata file of one row as a dict of name to value
+proc model::read_row {path names} {
     if {![file isfile $path] || ![file readable $path]} {
         lo::fail "cannot read $path"
     }
@@ -353,88 +393,95 @@ proc model::operating_point {} {
         }
         dict set point $name $value
     }
-    foreach name {vvar vddv vb nbias tail} {
+    foreach name $names {
         if {![dict exists $point $name]} {
             lo::fail "$path: no value $name"
-        }
-    }
-    puts [format "model: VVAR %.4f V, VDDV %.4f V, VB %.4f V, tail %.3f mA" \
-        [dict get $point vvar] [dict get $point vddv] [dict get $point vb] \
-        [expr {[dict get $point tail] * 1e3}]]
-    dict for {name value} $point {
-        if {[regexp {^bias_(.+)$} $name -> bias]} {
-            puts [format "model: varactor bias %s %.4f V" $bias $value]
         }
     }
     return $point
 }
 
-# Simulate the varactors, their coupling and their bias
-# Each section and side runs on its own. The charge curve drives the gate,
-# the coupling capacitor's tank end and the bias end together, so only the
-# varactor carries current. The ramp spans 1 V either side of the section's
-# own bias.
+# Channel level of a varactor section at the operating point
+proc model::channel_level {point channel} {
+    if {![dict exists $point channel_$channel]} {
+        lo::fail "the operating point holds no level for varactor channel $channel"
+    }
+    return [dict get $point channel_$channel]
+}
+
+# Source that holds a channel net at its level, none for VSS
+proc model::channel_hold {channel level} {
+    if {$channel eq "vss"} {
+        return ""
+    }
+    return "vchannel $channel 0 $level\n"
+}
+
+# Simulate the varactors, their coupling and their loss
+# Each section and side runs on its own, with the channel at its level. The
+# charge curve drives the gate, the coupling capacitor's tank end and VCTRL
+# together, so only the varactor carries current. That curve does not depend
+# on the control voltage, so one ramp a side spans every control voltage and
+# the largest gate swing.
 proc model::varactor_blocks {vcoPorts vcoLines point} {
     variable controls
     variable tankFrequency
+    variable rampMargin
+    variable rampRate
     set vddv [dict get $point vddv]
     set portNodes [port_nodes $vcoPorts]
-    dict for {bias gates} [varactor_sections $vcoLines] {
-        if {![dict exists $point bias_$bias]} {
-            lo::fail "the operating point holds no level for varactor bias $bias"
-        }
-        set level [dict get $point bias_$bias]
-        set low [expr {$level - 1.0}]
-        set high [expr {$level + 1.0}]
+    set sorted [lsort -real $controls]
+    set low [expr {[lindex $sorted 0] - $rampMargin}]
+    set high [expr {[lindex $sorted end] + $rampMargin}]
+    set rampTime [format %.6g [expr {($high - $low) / $rampRate}]]
+    dict for {channel gates} [varactor_sections $vcoLines] {
+        set level [channel_level $point $channel]
+        set hold [channel_hold $channel $level]
         foreach side {p n} tank {tp tn} {
             set gate [dict get $gates $side]
-            set name ${bias}_$side
+            set name ${channel}_$side
             set ports [list {*}$vcoPorts $gate]
-            if {$bias ni $vcoPorts} {
-                lappend ports $bias
+            if {$channel ni $vcoPorts} {
+                lappend ports $channel
             }
             set sub [group model_var_$name $ports [select $vcoLines [list $gate]]]
-            set driven [list $tank $bias vctrl]
+            set driven [list $tank $channel vctrl]
 
             # Charge against gate voltage
-            set nodes [port_nodes $ports [list $tank gate $bias gate $gate gate]]
-            set text [deck_head "varactor charge, bias $bias, side $side"]
+            set nodes [port_nodes $ports [list $tank gate vctrl gate $gate gate]]
+            set text [deck_head "varactor charge, channel $channel, side $side"]
             append text $sub "\nxvar [join $nodes { }] model_var_$name\n"
-            append text "vgate gate 0 pwl(0 $low 100n $high)\nvctrl vctrl 0 0.9\n"
+            append text "vgate gate 0 pwl(0 $low $rampTime $high)\n" $hold
             append text [fill_ports $portNodes $driven $vddv]
-            append text [control_head] "save i(vgate) v(gate)\n"
-            foreach control $controls {
-                set file [format "varactor_%s_%.2f.dat" $name $control]
-                append text "alter vctrl dc = $control\ntran 0.05n 100n 0 0.05n\n"
-                append text "let current = -i(vgate)\nlet voltage = v(gate)\nwrdata $file voltage current\n"
-                record varactor $bias $side $control $file
-            }
+            append text [control_head] "save i(vgate) v(gate)\ntran 0.05n $rampTime 0 0.05n\n"
+            append text "let current = -i(vgate)\nlet voltage = v(gate)\nwrdata varactor_$name.dat voltage current\n"
             append text "quit 0\n.endc\n.end\n"
             simulate varactor_$name $text
+            record varactor $channel $side varactor_$name.dat
 
-            # Coupling capacitor alone, gate and bias end grounded
-            set nodes [port_nodes $ports [list $bias 0 $gate 0]]
-            set text [deck_head "varactor coupling, bias $bias, side $side"]
+            # Coupling capacitor alone, gate and VCTRL grounded
+            set nodes [port_nodes $ports [list $gate 0 vctrl 0]]
+            set text [deck_head "varactor coupling, channel $channel, side $side"]
             append text $sub "\nxvar [join $nodes { }] model_var_$name\n"
-            append text "vtank $tank 0 dc 0 ac 1\nvctrl vctrl 0 0.9\n"
+            append text "vtank $tank 0 dc 0 ac 1\n" $hold
             append text [fill_ports $portNodes $driven $vddv]
             append text [control_head] "ac lin 1 $tankFrequency $tankFrequency\n"
             append text "let admittance = -i(vtank)\nwrdata coupling_$name.dat admittance\nquit 0\n.endc\n.end\n"
             simulate coupling_$name $text
-            record coupling $bias $side coupling_$name.dat
+            record coupling $channel $side coupling_$name.dat
 
-            # Small-signal admittance at the bias point
+            # Small-signal admittance, gate at each control voltage
             set nodes [port_nodes $ports [list $gate g]]
-            set text [deck_head "varactor admittance, bias $bias, side $side"]
+            set text [deck_head "varactor admittance, channel $channel, side $side"]
             append text $sub "\nxvar [join $nodes { }] model_var_$name\n"
-            append text "vtank $tank 0 dc $vddv ac 1\nvbias $bias 0 $level\nvctrl vctrl 0 0.9\n"
+            append text "vtank $tank 0 dc $vddv ac 1\nvctrl vctrl 0 0.9\n" $hold
             append text [fill_ports $portNodes $driven $vddv]
             append text [control_head]
             foreach control $controls {
                 set file [format "varactor_ac_%s_%.2f.dat" $name $control]
                 append text "alter vctrl dc = $control\nac lin 1 $tankFrequency $tankFrequency\n"
                 append text "let admittance = -i(vtank)\nwrdata $file admittance\n"
-                record varactor_ac $bias $side $control $file
+                record varactor_ac $channel $side $control $file
             }
             append text "quit 0\n.endc\n.end\n"
             simulate varactor_ac_$name $text
@@ -652,6 +699,337 @@ proc model::start {} {
     return [list $blocks $vcoPorts $vcoLines $coreLines]
 }
 
+# Write the chain at its running operating point
+# The circuit is the tuning run's, with the divider released, so the level
+# filters are in place, and VCTRL carries the AC unit that .noise asks of its
+# input source. The vco's ports take their own nodes unless the map names one.
+proc model::chain_deck {title code control vcoPorts {map {}}} {
+    variable root
+    set vdd $::env(SIGNOFF_VDD)
+    set bits {}
+    foreach bit {0 1 2} {
+        lappend bits [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
+    }
+    lassign $bits band0 band1 band2
+    set text [deck_head $title]
+    append text [lo::hierarchy_text [file join $root circuits lo_chain.sp]] \n
+    append text [string map [list @VDD@ $vdd @VCTRL@ $control @B0@ $band0 @B1@ $band1 @B2@ $band2] \
+        [string map [list @SUPPLY@ [string trimright $tank::supplyLines]] {@SUPPLY@
+
+* Enables on, divider running
+vbias_en bias_en_source 0 @VDD@
+rbias_en bias_en_source bias_en 100
+vvco_en vco_en_source 0 @VDD@
+rvco_en vco_en_source vco_en 100
+vdiv_rst div_rst_source 0 0
+rdiv_rst div_rst_source div_rst 100
+
+* Static tuning inputs through their source resistance
+vctrl vctrl_source 0 dc @VCTRL@ ac 1
+rctrl vctrl_source vctrl 1k
+vb0 b0_source 0 @B0@
+rb0 b0_source b0 1k
+vb1 b1_source 0 @B1@
+rb1 b1_source b1 1k
+vb2 b2_source 0 @B2@
+rb2 b2_source b2 1k
+}]]
+    append text "\n* Tank, chain and RF terminations\n"
+    append text "xv [join [port_nodes $vcoPorts $map] { }] vco\nxl tp tn vddv coil\n"
+    append text [string trimright $tank::chainLines] \n [tank::extra_lines] \n
+    append text "\n* Select the sparse solver, since KLU breaks .noise\n"
+    append text "* The header sets KLU, and the later option line wins.\n.options sparse\n"
+    return $text
+}
+
+# Check that a block ran on the sparse solver
+proc model::check_sparse {name} {
+    set path [file join $::env(SIGNOFF_DIR) model_blocks $name.log]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![string match "*Using SPARSE*" $text] || [string match "*Using KLU*" $text]} {
+        lo::fail "block $name did not run on the sparse solver, so its .noise cannot be trusted (see $path)"
+    }
+}
+
+# Probe whose voltage is the LO's frequency deviation
+# Each section moves the LO by its gain times the mean of its two gates less
+# its channel. The probe loads nothing.
+proc model::deviation_probe {sections gains vcoPorts} {
+    set terms {}
+    dict for {channel gates} $sections {
+        if {![dict exists $gains $channel] || ![lo::finite [dict get $gains $channel]]} {
+            lo::fail "no LO gain for varactor section $channel"
+        }
+        set bias [format "v(xv.%s)+v(xv.%s)" [dict get $gates p] [dict get $gates n]]
+        if {$channel ne "vss"} {
+            set node [expr {$channel in $vcoPorts ? $channel : "xv.$channel"}]
+            append bias "-2*v($node)"
+        }
+        lappend terms [format "%.6e*(%s)" [expr {[dict get $gains $channel] / 2.0}] $bias]
+    }
+    return "bfm fm 0 v = [join $terms { + }]\n"
+}
+
+# Read a one-point ASCII raw file as a dict of vector to value
+proc model::read_raw {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        lo::fail "cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+
+    # Find the counts and the two lists
+    set count [lsearch -inline -regexp $lines {^No\. Variables:}]
+    set points [lsearch -inline -regexp $lines {^No\. Points:}]
+    set start [lsearch -exact $lines Variables:]
+    set stop [lsearch -exact $lines Values:]
+    if {![regexp {^No\. Variables:\s*(\d+)\s*$} $count -> count] || ![regexp {^No\. Points:\s*1\s*$} $points]
+            || $start < 0 || $stop < $start} {
+        lo::fail "$path is not a one-point raw file with its variables and values"
+    }
+    set names [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]]
+    set numbers [lrange $lines [expr {$stop + 1}] end]
+    if {[llength $names] != $count || [llength $numbers] != $count} {
+        lo::fail "$path: [llength $names] names and [llength $numbers] values, $count expected"
+    }
+
+    # Pair each name with its value
+    set result [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        set fields [regexp -all -inline {\S+} [lindex $names $index]]
+        set value [lindex [regexp -all -inline {\S+} [lindex $numbers $index]] end]
+        if {[llength $fields] != 3 || [lindex $fields 0] ne $index || ![lo::finite $value]} {
+            lo::fail "$path: cannot read variable $index\
+                ('[string trim [lindex $names $index]]' = '[string trim [lindex $numbers $index]]')"
+        }
+        dict set result [lindex $fields 1] $value
+    }
+    return $result
+}
+
+# Output noise of each device, its generators left out
+# A generator's vector extends its device's name after a dot or an
+# underscore. The devices must add in power to the total.
+proc model::noise_devices {contributions path} {
+    if {![dict exists $contributions onoise_spectrum]} {
+        lo::fail "$path holds no onoise_spectrum"
+    }
+    set devices [dict create]
+    set power 0.0
+    dict for {name value} $contributions {
+        if {![string match onoise* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set generator 0
+        foreach index [regexp -all -indices -inline {[._]} $name] {
+            if {[dict exists $contributions [string range $name 0 [expr {[lindex $index 0] - 1}]]]} {
+                set generator 1
+                break
+            }
+        }
+        if {!$generator} {
+            dict set devices $name $value
+            set power [expr {$power + $value ** 2}]
+        }
+    }
+    set total [dict get $contributions onoise_spectrum]
+    if {!($total > 0) || abs(sqrt($power) / $total - 1.0) > 0.01} {
+        lo::fail [format "%s: the devices add to %.4g, the total is %.4g" $path [expr {sqrt($power)}] $total]
+    }
+    return $devices
+}
+
+# Instance path of a device's noise vector
+proc model::noise_instance {name} {
+    if {[regexp {^onoise[._][a-z]\.(.+)$} $name -> path] || [regexp {^onoise_(.+)$} $name -> path]} {
+        return $path
+    }
+    lo::fail "'$name' is not a device noise vector"
+}
+
+# Split the output noise into groups of instances
+# Each group is a dict entry of a name to instance prefixes, and the devices
+# that no group names fall in rest. Returns each group's density, the rest's
+# and the total, added in power.
+proc model::noise_groups {devices groups} {
+    set power [dict create rest 0.0 total 0.0]
+    dict for {group prefixes} $groups {
+        dict set power $group 0.0
+    }
+    dict for {name value} $devices {
+        set path [noise_instance $name]
+        set owner rest
+        dict for {group prefixes} $groups {
+            foreach prefix $prefixes {
+                if {$path eq $prefix || [string match $prefix.* $path]} {
+                    set owner $group
+                }
+            }
+        }
+        dict set power $owner [expr {[dict get $power $owner] + $value ** 2}]
+        dict set power total [expr {[dict get $power total] + $value ** 2}]
+    }
+    dict map {group value} $power {expr {sqrt($value)}}
+}
+
+# Simulate the chain's noise at the chosen code and control
+# The first run takes the LO's frequency deviation at the offset, with each
+# device's share. The second takes the tank's differential noise with the
+# pair's tail off, so the tank is passive and peaks at 4kT Rp at resonance.
+# The tail's gate is reached through a 0 V source, which then cancels NBIAS.
+proc model::noise_block {code control sections gains vcoPorts} {
+    variable noiseOffset
+    variable resonancePoints
+    variable resonanceLow
+    variable resonanceHigh
+    set text [chain_deck "chain noise, band code $code, VCTRL $control V" $code $control $vcoPorts {nbias tail_gate}]
+    append text "vtail tail_gate nbias dc 0\n"
+    append text "\n* Frequency deviation of the LO\n" [deviation_probe $sections $gains $vcoPorts]
+
+    # Take the LO's deviation with each device's share
+    append text [control_head] "noise v(fm) vctrl lin 1 $noiseOffset $noiseOffset 1\n"
+    append text "set filetype=ascii\nwrite bias_noise.raw\n"
+
+    # Turn the tail off and check its gate
+    append text "op\nlet off = -v(nbias)\nalter vtail dc = \$&off\n"
+    append text "op\nlet gate = v(tail_gate)\nwrdata tail_off.dat gate\n"
+
+    # Take the tank's differential noise
+    # Its spectrum is plot noise2, the first run's being noise1. Any other
+    # plot holds one frequency, which the reader refuses.
+    append text "noise v(tp,tn) vctrl lin $resonancePoints $resonanceLow $resonanceHigh\n"
+    append text "setplot noise2\nwrdata tank_noise.dat onoise_spectrum\nquit 0\n.endc\n.end\n"
+    simulate noise $text
+    check_sparse noise
+}
+
+# Split the bias network's FM noise by its sources
+# Returns the LO's deviation density in Hz/rtHz, in all, from the VVAR1 and
+# VVAR2 lines, from the gate resistors, from the VCTRL source and from the
+# rest. The VCTRL source stands for the loop filter, which is not the VCO's.
+proc model::bias_noise {sections vcoLines} {
+    variable root
+    set path [file join $::env(SIGNOFF_DIR) model_blocks bias_noise.raw]
+    set devices [noise_devices [read_raw $path] $path]
+
+    # Name the gate resistors
+    set gates {}
+    dict for {channel pair} $sections {
+        lappend gates {*}[dict values $pair]
+    }
+    set resistors {}
+    foreach line [select $vcoLines $gates] {
+        if {[string match -nocase *sky130_fd_pr__res_* $line]} {
+            lappend resistors xv.[string tolower [lindex [split $line] 0]]
+        }
+    }
+
+    # Name the bias block and its reference current, which set the levels
+    lassign [subckt_lines [file join $root circuits lo_chain.sp] lo_chain] chainPorts chainLines
+    set levels {}
+    foreach line $chainLines {
+        if {[string tolower [lindex [line_nets $line] end]] eq "bias"} {
+            lappend levels xdut.[string tolower [lindex [split $line] 0]]
+        }
+    }
+    if {[llength $levels] != 1} {
+        lo::fail "the chain holds [llength $levels] bias blocks, 1 expected"
+    }
+    foreach line [split $tank::supplyLines \n] {
+        if {[string match -nocase x* $line]} {
+            lappend levels [string tolower [lindex [split $line] 0]]
+        }
+    }
+
+    # Check that every gate resistor makes noise
+    foreach resistor $resistors {
+        set found 0
+        dict for {name value} $devices {
+            if {[string match $resistor.* [noise_instance $name]] && $value > 0} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lo::fail "gate resistor $resistor makes no noise in .noise"
+        }
+    }
+    noise_groups $devices [dict create lines $levels gates $resistors control rctrl]
+}
+
+# Read the tank's noise peak with the tail off
+# Returns the peak's frequency and power density.
+proc model::tank_noise {} {
+    variable resonancePoints
+    set folder [file join $::env(SIGNOFF_DIR) model_blocks]
+    set gate [dict get [read_row [file join $folder tail_off.dat] gate] gate]
+    if {!(abs($gate) < 1e-3)} {
+        lo::fail "the tail's gate sits at $gate V in the tank noise run, 0 V expected"
+    }
+    set data [lo::read_data [file join $folder tank_noise.dat] frequency onoise_spectrum]
+    if {[llength [dict get $data frequency]] != $resonancePoints} {
+        lo::fail "tank_noise.dat holds [llength [dict get $data frequency]] frequencies, $resonancePoints expected"
+    }
+    noise_peak [dict get $data frequency] [dict get $data onoise_spectrum]
+}
+
+# Peak of a noise density sweep
+# A parabola through the largest power density and its neighbours gives the
+# peak's frequency and power density. A peak at either end fails.
+proc model::noise_peak {frequencies densities} {
+    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 3} {
+        lo::fail "a noise sweep needs three or more frequencies, each with a density"
+    }
+    set best 0
+    for {set index 0} {$index < [llength $densities]} {incr index} {
+        set density [lindex $densities $index]
+        if {![lo::finite $density] || $density < 0} {
+            lo::fail "noise density '$density' is not a number of zero or more"
+        }
+        if {$density > [lindex $densities $best]} {
+            set best $index
+        }
+    }
+    if {$best == 0 || $best == [llength $densities] - 1} {
+        lo::fail [format "the noise peaks at the sweep's end, %.4g Hz" [lindex $frequencies $best]]
+    }
+    lassign [lrange $frequencies [expr {$best - 1}] [expr {$best + 1}]] f0 f1 f2
+    lassign [lmap density [lrange $densities [expr {$best - 1}] [expr {$best + 1}]] {expr {$density ** 2}}] p0 p1 p2
+    set slope01 [expr {($p1 - $p0) / ($f1 - $f0)}]
+    set slope12 [expr {($p2 - $p1) / ($f2 - $f1)}]
+    set curve [expr {($slope12 - $slope01) / ($f2 - $f0)}]
+    set peak [expr {($f0 + $f1) / 2.0 - $slope01 / (2.0 * $curve)}]
+    set power [expr {$p0 + $slope01 * ($peak - $f0) + $curve * ($peak - $f0) * ($peak - $f1)}]
+    return [list $peak $power]
+}
+
+# Phase noise of an FM noise density, in dBc/Hz
+proc model::fm_dbc {density offset} {
+    if {!($density > 0 && $offset > 0)} {
+        lo::fail "FM density $density and offset $offset must be positive"
+    }
+    expr {10.0 * log10($density ** 2 / (2.0 * $offset ** 2))}
+}
+
+# Leeson's phase noise of a tank, in dBc/Hz
+proc model::leeson_dbc {factor temperature power frequency quality offset} {
+    foreach value [list $factor $temperature $power $frequency $quality $offset] {
+        if {!([lo::finite $value] && $value > 0)} {
+            lo::fail "Leeson's inputs must be positive numbers, got $value"
+        }
+    }
+    set boltzmann 1.380649e-23
+    expr {10.0 * log10(2.0 * $factor * $boltzmann * $temperature / $power
+        * ($frequency / (2.0 * $quality * $offset)) ** 2)}
+}
+
+# Phase noise of the VCO divided to the LO
+proc model::lo_dbc {vco} {
+    expr {$vco - 20.0 * log10(2.0)}
+}
+
 # Run the bench when called as a script, not when a test sources it
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
     lo::run {
@@ -684,6 +1062,40 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
         set middleError [model::python error $modelLo $transistorLo]
         lo::figure model_fdiv_ghz [expr {$modelLo / 1e9}]
         lo::figure transistor_fdiv_ghz [expr {$transistorLo / 1e9}]
+
+        # Estimate the bias network's FM noise at the same point
+        set sections [model::varactor_sections $vcoLines]
+        set gains [dict create]
+        foreach channel [dict keys $sections] {
+            dict set gains $channel [model::python value $summary section_gains_hz_per_v $channel]
+        }
+        model::noise_block $code $model::compareControl $sections $gains $vcoPorts
+        set bias [model::bias_noise $sections $vcoLines]
+        set own [expr {sqrt([dict get $bias lines] ** 2 + [dict get $bias gates] ** 2 + [dict get $bias rest] ** 2)}]
+        puts [format "model: bias-network FM noise estimate %.3f Hz/rtHz at %.0f MHz, VVAR1 and VVAR2 lines %.3f,\
+            gate resistors %.3f, rest %.3f, and %.3f from the VCTRL source" $own [expr {$model::noiseOffset / 1e6}] \
+            [dict get $bias lines] [dict get $bias gates] [dict get $bias rest] [dict get $bias control]]
+        lo::figure pn_bias_estimate_dbc_hz [model::fm_dbc $own $model::noiseOffset]
+        lo::figure pn_bias_lines_estimate_dbc_hz [model::fm_dbc [dict get $bias lines] $model::noiseOffset]
+        lo::figure pn_bias_gates_estimate_dbc_hz [model::fm_dbc [dict get $bias gates] $model::noiseOffset]
+        lo::figure pn_control_source_estimate_dbc_hz [model::fm_dbc [dict get $bias control] $model::noiseOffset]
+
+        # Estimate the tank's phase noise by Leeson
+        # The frequency cancels in f0 / (2 Q), which is 1 / (4 pi Rp C).
+        set kelvin [expr {[lo::environment SIGNOFF_TEMP] + 273.15}]
+        lassign [model::tank_noise] peak density
+        set resistance [expr {$density / (4.0 * 1.380649e-23 * $kelvin)}]
+        set capacitance [model::python value $summary c_total_f]
+        set quality [expr {$resistance * 2.0 * acos(-1.0) * $peak * $capacitance}]
+        set power [expr {$amplitude ** 2 / (2.0 * $resistance)}]
+        set leeson [model::leeson_dbc $model::excessNoise $kelvin $power $peak $quality $model::noiseOffset]
+        puts [format "model: tank noise estimate peaks at %.4f GHz with the tail off, Rp %.1f ohm, Q %.2f\
+            with %.1f fF, %.3f mW in the tank at %.3f V, F %.1f assumed" [expr {$peak / 1e9}] $resistance $quality \
+            [expr {$capacitance * 1e15}] [expr {$power * 1e3}] $amplitude $model::excessNoise]
+        puts [format "model: Leeson estimate %.1f dBc/Hz at the VCO" $leeson]
+        lo::figure tank_rp_estimate_ohm $resistance
+        lo::figure tank_q_estimate $quality
+        lo::figure pn_leeson_estimate_dbc_hz [model::lo_dbc $leeson]
 
         # Compare again where the code tunes fastest
         # The model's own map of the code picks the point, the simulated

@@ -28,7 +28,7 @@ iref ref 0 100u
 xref1 ref ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xref2 ibias ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 }
-    variable chainLines {xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar rfp rfn ip in qp qn lo_chain
+    variable chainLines {xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar1 vvar2 rfp rfn ip in qp qn lo_chain
 rrfp rfp 0 50
 rrfn rfn 0 50
 rip ip 0 1k
@@ -39,9 +39,13 @@ rqn qn 0 1k
 }
 
 # Write one tuning deck
-proc tank::write_deck {path code vctrl} {
+# An empty vdd takes the corner's supply. With op set the deck writes the
+# operating point of the bias devices in place of the transient.
+proc tank::write_deck {path code vctrl {vdd ""} {op 0}} {
     variable root
-    set vdd $::env(SIGNOFF_VDD)
+    if {$vdd eq ""} {
+        set vdd $::env(SIGNOFF_VDD)
+    }
     set bits {}
     foreach bit {0 1 2} {
         lappend bits [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
@@ -80,16 +84,31 @@ rb2 b2_source b2 1k
 ikick tp tn pwl(0 0 10p 2m 60p 2m 70p 0)
 
 * Tank, chain and RF terminations
-xv vddv 0 tp tn nbias vctrl vvar b0 b1 b2 vco
+xv vddv 0 tp tn nbias vctrl vvar1 vvar2 b0 b1 b2 vco
 xl tp tn vddv coil
 @CHAIN@
 @EXTRA@
+@CONTROL@}]
+    if {$op} {
+        set control [operating_control]
+    } else {
+        set control [transient_control]
+    }
+    set template [string map [list @CONTROL@ $control] $template]
+    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2 @STOP@ $tank::stop \
+        @EXTRA@ [extra_lines]] $template]
+    close $channel
+}
 
+# Control section of a tuning run
+proc tank::transient_control {} {
+    return {
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(xdut.xc.gi) v(xdut.xc.gib) v(xv.gp) v(xv.gn) v(vctrl)
+save v(tp) v(tn) v(xdut.xc.gi) v(xdut.xc.gib) v(vvar1) v(vvar2)
+save v(xv.glp) v(xv.gln) v(xv.gmp) v(xv.gmn) v(xv.ghp) v(xv.ghn)
 save v(xv.bandp0) v(xv.bandn0) v(xv.bandp1) v(xv.bandn1) v(xv.bandp2) v(xv.bandn2)
 * The trapezoidal rule reads an oscillator low by about (w h)^2 / 12, 0.14%
 * at 4 ps steps. Steps of at most 2 ps leave 0.04%, and 1 ps steps move
@@ -97,7 +116,12 @@ save v(xv.bandp0) v(xv.bandn0) v(xv.bandp1) v(xv.bandn1) v(xv.bandp2) v(xv.bandn
 tran 2p @STOP@ 0 2p
 let tank = v(tp) - v(tn)
 let lo = v(xdut.xc.gi) - v(xdut.xc.gib)
-let gate = max(v(xv.gp), v(xv.gn)) - v(vctrl)
+* Take the largest gate-to-channel voltage of the three sections, either sign
+let low = max(v(xv.glp), v(xv.gln))
+let middle = max(v(xv.gmp) - v(vvar1), v(xv.gmn) - v(vvar1))
+let high = max(v(xv.ghp) - v(vvar2), v(xv.ghn) - v(vvar2))
+let reverse = max(v(vvar2) - min(v(xv.ghp), v(xv.ghn)), v(vvar1) - min(v(xv.gmp), v(xv.gmn)))
+let gate = max(max(low, middle), max(high, reverse))
 let bandp0 = v(xv.bandp0)
 let bandn0 = v(xv.bandn0)
 let bandp1 = v(xv.bandp1)
@@ -107,28 +131,104 @@ let bandn2 = v(xv.bandn2)
 wrdata tune.dat tank lo gate bandp0 bandn0 bandp1 bandn1 bandp2 bandn2
 quit 0
 .endc
-.end}]
-    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2 @STOP@ $tank::stop \
-        @EXTRA@ [extra_lines]] $template]
-    close $channel
+.end}
 }
 
-# Add capacitance on each tank side for a margin run
-# TANK_EXTRA_CAP, in farads, is set only by the margin run outside CI.
+# Control section of an operating-point run
+# The saturation margin of a bias device is its drain-source voltage less its
+# saturation voltage, both in magnitude.
+proc tank::operating_control {} {
+    return {
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vdd = v(vdd)
+let vddv = v(vddv)
+let vvar1 = v(vvar1)
+let vvar2 = v(vvar2)
+let mirror = abs(@m.xdut.xb.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let ladder = abs(@m.xdut.xb.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xb.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+wrdata op.dat vdd vddv vvar1 vvar2 mirror ladder
+quit 0
+.endc
+.end}
+}
+
+# Add or take capacitance on each tank side for a margin run
+# TANK_EXTRA_CAP, in farads, is set only by the margin run outside CI. A
+# negative value stands for a lighter drawn tank. It is taken off the 40 fF
+# wiring estimate of each side, so it may not exceed that estimate.
 proc tank::extra_lines {} {
     if {![info exists ::env(TANK_EXTRA_CAP)]} {
         return ""
     }
     set extra $::env(TANK_EXTRA_CAP)
-    if {![string is double -strict $extra] || $extra < 0} {
-        lo::fail "TANK_EXTRA_CAP must be a capacitance in farads, got '$extra'"
+    if {![string is double -strict $extra] || $extra < -40e-15} {
+        lo::fail "TANK_EXTRA_CAP must be a capacitance in farads of -40e-15 or more, got '$extra'"
     }
     return "* Margin for parasitics not yet drawn\ncextra_p tp 0 $extra\ncextra_n tn 0 $extra"
 }
 
 # Folder name of one tank run
-proc tank::run_name {code vctrl} {
-    return [format "tune_b%d_v%s" $code [string map {. p} [format %.3f $vctrl]]]
+proc tank::run_name {code vctrl {vdd ""}} {
+    set name [format "tune_b%d_v%s" $code [string map {. p} [format %.3f $vctrl]]]
+    if {$vdd ne ""} {
+        append name [format "_s%s" [string map {. p} [format %.3f $vdd]]]
+    }
+    return $name
+}
+
+# Run one deck in its own folder
+proc tank::simulate {name deck what} {
+    set folder [file join $::env(SIGNOFF_DIR) $name]
+    file mkdir $folder
+    if {[catch {exec ngspice -b $deck >& [file join $folder ngspice.log] } message]} {
+        lo::fail "ngspice failed for $what: $message"
+    }
+    if {[catch {open [file join $folder ngspice.log]} log] == 0} {
+        set text [read $log]
+        close $log
+        if {[string match -nocase "*simulation(s) aborted*" $text]} {
+            lo::fail "ngspice aborted the run for $what"
+        }
+    }
+    return $folder
+}
+
+# Read the bias operating point at one code and control voltage
+proc tank::operating {code vctrl} {
+    set name "[run_name $code $vctrl]_op"
+    set deck [file join $::env(SIGNOFF_DIR) $name.sp]
+    write_deck $deck $code $vctrl "" 1
+    puts "operating point of band code $code at VCTRL $vctrl V"
+    set folder [simulate $name $deck "the operating point of band code $code"]
+    file rename -force [file join [pwd] op.dat] [file join $folder op.dat]
+    set channel [open [file join $folder op.dat]]
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] ne ""} {
+            lappend rows [regexp -all -inline {\S+} $line]
+        }
+    }
+    close $channel
+    if {[llength $rows] != 2 || [llength [lindex $rows 0]] != [llength [lindex $rows 1]]} {
+        lo::fail "op.dat of band code $code holds no header and row of equal length"
+    }
+    set point [dict create]
+    foreach name [lindex $rows 0] value [lindex $rows 1] {
+        if {![lo::finite $value]} {
+            lo::fail "op.dat of band code $code: $name is '$value'"
+        }
+        dict set point $name $value
+    }
+    foreach name {vdd vddv vvar1 vvar2 mirror ladder} {
+        if {![dict exists $point $name]} {
+            lo::fail "op.dat of band code $code has no value $name"
+        }
+    }
+    return $point
 }
 
 # Simulate one code and control voltage
@@ -136,27 +236,20 @@ proc tank::run_name {code vctrl} {
 # stress peaks. With divided set, the LO must be half the tank frequency. Without it the
 # LO is not read, so a divider that cannot follow the far end of the map
 # does not stop the code estimate.
-proc tank::measure {code vctrl divided} {
+proc tank::measure {code vctrl divided {vdd ""}} {
     variable bandNodes
     variable ratioTolerance
     variable bandPeak
     variable window
-    set name [run_name $code $vctrl]
+    set name [run_name $code $vctrl $vdd]
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
-    write_deck $deck $code $vctrl
-    puts "running band code $code at VCTRL $vctrl V"
-    set folder [file join $::env(SIGNOFF_DIR) $name]
-    file mkdir $folder
-    if {[catch {exec ngspice -b $deck >& [file join $folder ngspice.log] } message]} {
-        lo::fail "ngspice failed for band code $code at VCTRL $vctrl V: $message"
+    write_deck $deck $code $vctrl $vdd
+    if {$vdd eq ""} {
+        puts "running band code $code at VCTRL $vctrl V"
+    } else {
+        puts "running band code $code at VCTRL $vctrl V and VDD $vdd V"
     }
-    if {[catch {open [file join $folder ngspice.log]} log] == 0} {
-        set text [read $log]
-        close $log
-        if {[string match -nocase "*simulation(s) aborted*" $text]} {
-            lo::fail "ngspice aborted the transient for band code $code at VCTRL $vctrl V"
-        }
-    }
+    set folder [simulate $name $deck "band code $code at VCTRL $vctrl V"]
     file rename -force [file join [pwd] tune.dat] [file join $folder tune.dat]
     set data [lo::read_data [file join $folder tune.dat] time [list tank lo gate {*}$bandNodes]]
     set time [dict get $data time]

@@ -4,8 +4,9 @@ source [file join [file dirname [info script]] tank.tcl]
 
 set target 2.440e9
 
-# In-band KVCO that sets the wake VCTRL, the middle of the tuning runs' range
-set kvco 200e6
+# In-band KVCO that sets the wake VCTRL, near the middle of the tuning runs' range
+# The LO falls as VCTRL rises.
+set kvco -210e6
 
 # Write the wake deck for one band code
 # The bench deck is pasted with its includes resolved, because a command

@@ -21,12 +21,11 @@ def load_tank_case():
         return json.load(handle)
 
 
-def constant_section(bias, capacitance, coupling, conductance):
-    """Varactor section of a constant capacitance on both sides at two controls."""
-    gates = np.round(np.arange(bias - 1.0, bias + 1.0005, 0.01), 6)
-    side = {"coupling_f": coupling, "charge_c": [(capacitance * (gates - bias)).tolist()] * 2,
-            "conductance_s": [conductance] * 2}
-    return {"bias_v": bias, "gate_v": gates.tolist(), "p": side, "n": dict(side)}
+def constant_section(channel, capacitance, coupling, conductance):
+    """Varactor section of a constant capacitance on both sides, controls 0.5 and 2.0 V."""
+    gates = np.round(np.arange(-1.0, 3.5005, 0.01), 6)
+    side = {"coupling_f": coupling, "charge_c": (capacitance * gates).tolist(), "conductance_s": [conductance] * 2}
+    return {"channel_v": channel, "gate_v": gates.tolist(), "p": side, "n": dict(side)}
 
 
 def write_columns(path, names, rows):
@@ -39,36 +38,47 @@ def write_columns(path, names, rows):
 def write_section_blocks(folder, sections, controls=(0.5, 1.0), frequency=5e9):
     """Varactor block files of constant-capacitance sections, as the bench writes them.
 
-    Each section maps its bias node to a bias level, a capacitance, a
-    coupling capacitance and a conductance.
+    Each section maps its channel net to a channel level, a capacitance, a
+    coupling capacitance and a conductance, which is scaled by the control
+    voltage so that each control keeps its own value. One ramp a side spans
+    the controls with 1 V to spare.
     """
     omega = 2.0 * math.pi * frequency
     lines = ["setting corner test", "operating operating.dat"]
-    names = ["vvar", "vddv", "vb", "nbias", "tail"]
-    values = [1.0, 1.8, 0.6, 1.0, 0.002]
-    for name, (bias, capacitance, coupling, conductance) in sections.items():
-        names.append(f"bias_{name}")
-        values.append(bias)
+    names = ["vvar1", "vvar2", "vddv", "vb", "nbias", "tail"]
+    values = [0.33, 0.7, 1.8, 0.6, 1.0, 0.002]
+    low = min(controls) - 1.0
+    high = max(controls) + 1.0
+    for name, (level, capacitance, coupling, conductance) in sections.items():
+        names.append(f"channel_{name}")
+        values.append(level)
         for side in "pn":
             time = np.linspace(0.0, 100e-9, 201)
-            voltage = bias - 1.0 + 2.0 * time / 100e-9
-            current = np.full(len(time), capacitance * 2.0 / 100e-9)
+            voltage = low + (high - low) * time / 100e-9
+            current = np.full(len(time), capacitance * (high - low) / 100e-9)
             write_columns(os.path.join(folder, f"coupling_{name}_{side}.dat"),
                           ["frequency", "admittance", "admittance"], [(frequency, 0.0, omega * coupling)])
             lines.append(f"coupling {name} {side} coupling_{name}_{side}.dat")
+            ramp = f"varactor_{name}_{side}.dat"
+            write_columns(os.path.join(folder, ramp), ["time", "voltage", "current"], zip(time, voltage, current))
+            lines.append(f"varactor {name} {side} {ramp}")
             for control in controls:
-                ramp = f"varactor_{name}_{side}_{control:.2f}.dat"
-                write_columns(os.path.join(folder, ramp), ["time", "voltage", "current"],
-                              zip(time, voltage, current))
                 small = f"varactor_ac_{name}_{side}_{control:.2f}.dat"
                 write_columns(os.path.join(folder, small), ["frequency", "admittance", "admittance"],
-                              [(frequency, conductance, omega * capacitance)])
-                lines.append(f"varactor {name} {side} {control} {ramp}")
+                              [(frequency, conductance * control, omega * capacitance)])
                 lines.append(f"varactor_ac {name} {side} {control} {small}")
     write_columns(os.path.join(folder, "operating.dat"), names, [values])
     with open(os.path.join(folder, "manifest.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return omega
+
+
+def drop_manifest_lines(folder, prefix):
+    path = os.path.join(folder, "manifest.txt")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    with open(path, "w") as handle:
+        handle.write("\n".join(line for line in lines if not line.startswith(prefix)) + "\n")
 
 
 def square_switch(on_conductance):
@@ -139,8 +149,8 @@ class TankTest(unittest.TestCase):
         self.tank = model.Tank(load_tank_case())
 
     def test_known_frequency_and_amplitude(self):
-        print("tank: code 0 at 0.5 V, 418.3 fF across 2 nH")
-        point = self.tank.solve(0, 0.5)
+        print("tank: code 0 at 2.0 V, 418.3 fF across 2 nH")
+        point = self.tank.solve(0, 2.0)
         self.assertAlmostEqual(point["c_total_f"] / 418.3333e-15, 1.0, places=5)
         self.assertAlmostEqual(point["f_vco_hz"] / 5.5022953462e9, 1.0, places=7)
         self.assertAlmostEqual(point["f_lo_hz"] / 2.7511476731e9, 1.0, places=7)
@@ -150,19 +160,24 @@ class TankTest(unittest.TestCase):
         print("tank: every higher band code is lower in frequency")
         rows = model.tuning_map(self.tank)
         self.assertEqual(len(rows), 16)
-        for control in (0.5, 1.0):
+        for control in (0.5, 2.0):
             frequencies = [row["f_vco_hz"] for row in rows if row["control_v"] == control]
             self.assertTrue(all(b < a for a, b in zip(frequencies, frequencies[1:])), frequencies)
-        self.assertAlmostEqual(rows[14]["f_vco_hz"] / 4.1557979141e9, 1.0, places=7)
+        self.assertAlmostEqual(rows[15]["f_vco_hz"] / 4.1557979141e9, 1.0, places=7)
 
-    def test_varactor_capacitance_raises_frequency_when_smaller(self):
-        print("tank: the smaller varactor at 1.0 V tunes higher")
-        self.assertGreater(self.tank.solve(3, 1.0)["f_vco_hz"], self.tank.solve(3, 0.5)["f_vco_hz"])
+    def test_gate_bias_is_the_control_voltage(self):
+        print("tank: one charge curve, 100 fF below 1.25 V and 200 fF above, read at each control voltage")
+        low = self.tank.solve(3, 0.5)
+        high = self.tank.solve(3, 2.0)
+        self.assertAlmostEqual(low["c_varactor_f"] / (model.series(1e-12, 100e-15) / 2.0), 1.0, places=6)
+        self.assertAlmostEqual(high["c_varactor_f"] / (model.series(1e-12, 200e-15) / 2.0), 1.0, places=6)
+        self.assertAlmostEqual(low["f_vco_hz"] / 4.9568975958e9, 1.0, places=7)
+        self.assertAlmostEqual(high["f_vco_hz"] / 4.7842263331e9, 1.0, places=7)
 
     def test_losses_beyond_gain(self):
         print("tank: a loss above the pair's gain does not start")
         parameters = load_tank_case()
-        section = parameters["varactor"]["sections"]["vvar"]
+        section = parameters["varactor"]["sections"]["vvar1"]
         section["p"]["conductance_s"] = [1e-2, 1e-2]
         section["n"]["conductance_s"] = [1e-2, 1e-2]
         with self.assertRaises(model.ModelError):
@@ -211,8 +226,8 @@ class VaractorSectionTest(unittest.TestCase):
     def test_two_sections_add(self):
         print("sections: 200 fF and 100 fF behind 1 pF, each side in series, add across the tank")
         parameters = load_tank_case()
-        parameters["varactor"]["sections"] = {"vvar": constant_section(1.0, 200e-15, 1e-12, 4e-4),
-                                              "vvarl": constant_section(0.6, 100e-15, 1e-12, 2e-4)}
+        parameters["varactor"]["sections"] = {"vss": constant_section(0.0, 200e-15, 1e-12, 4e-4),
+                                              "vvar1": constant_section(0.33, 100e-15, 1e-12, 2e-4)}
         tank = model.Tank(parameters)
         capacitance, conductance = tank.varactor(0.5, 0.4)
         omega = tank.omega
@@ -227,12 +242,12 @@ class VaractorSectionTest(unittest.TestCase):
         print("sections: one section split into two halves tunes exactly as before")
         whole = model.Tank(load_tank_case()).solve(3, 0.5)
         parameters = load_tank_case()
-        section = parameters["varactor"]["sections"].pop("vvar")
+        section = parameters["varactor"]["sections"].pop("vvar1")
         for side in "pn":
             section[side]["coupling_f"] /= 2.0
             section[side]["charge_c"] = (np.array(section[side]["charge_c"]) / 2.0).tolist()
             section[side]["conductance_s"] = [value / 2.0 for value in section[side]["conductance_s"]]
-        parameters["varactor"]["sections"] = {"vvar": section, "vvarl": section}
+        parameters["varactor"]["sections"] = {"vvar1": section, "vvar2": section}
         split = model.Tank(parameters).solve(3, 0.5)
         self.assertAlmostEqual(split["c_varactor_f"] / whole["c_varactor_f"], 1.0, places=9)
         self.assertAlmostEqual(split["f_vco_hz"] / whole["f_vco_hz"], 1.0, places=9)
@@ -240,7 +255,7 @@ class VaractorSectionTest(unittest.TestCase):
     def test_section_without_side(self):
         print("sections: a section without its n side, and no section at all")
         parameters = load_tank_case()
-        del parameters["varactor"]["sections"]["vvar"]["n"]
+        del parameters["varactor"]["sections"]["vvar1"]["n"]
         with self.assertRaises(model.ModelError):
             model.Tank(parameters)
         parameters = load_tank_case()
@@ -248,60 +263,120 @@ class VaractorSectionTest(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.Tank(parameters)
 
+    def test_curve_per_control_or_short_curve(self):
+        print("sections: a charge curve per control voltage, and a curve short of 2.0 V, are refused")
+        parameters = load_tank_case()
+        section = parameters["varactor"]["sections"]["vvar1"]
+        section["p"]["charge_c"] = [section["p"]["charge_c"]] * 2
+        with self.assertRaises(model.ModelError):
+            model.Tank(parameters)
+        parameters = load_tank_case()
+        section = parameters["varactor"]["sections"]["vvar1"]
+        section["gate_v"] = section["gate_v"][:250]
+        for side in "pn":
+            section[side]["charge_c"] = section[side]["charge_c"][:250]
+        with self.assertRaises(model.ModelError):
+            model.Tank(parameters)
+
+    def test_section_gain(self):
+        print("sections: C = 100 fF + 100 fF/V behind a large coupling, LO gain -f C'/(4 C_total)")
+        parameters = load_tank_case()
+        section = parameters["varactor"]["sections"]["vvar1"]
+        gates = np.array(section["gate_v"])
+        for side in "pn":
+            section[side]["coupling_f"] = 1e-6
+            section[side]["charge_c"] = (100e-15 * gates + 50e-15 * gates ** 2).tolist()
+        tank = model.Tank(parameters)
+        for control in (0.5, 2.0):
+            total = 300e-15 + 35e-15 + (100e-15 + 100e-15 * control) / 2.0
+            lo = 1.0 / (2.0 * math.pi * math.sqrt(2e-9 * total)) / 2.0
+            gains = model.section_gains(tank, 0, control)
+            self.assertEqual(list(gains), ["vvar1"])
+            self.assertAlmostEqual(gains["vvar1"] / (-lo * 100e-15 / (4.0 * total)), 1.0, places=4)
+        with self.assertRaises(model.ModelError):
+            tank.solve(0, 0.5, {"vvar3": 0.01})
+
+    def test_section_gains_add_to_control_slope(self):
+        print("sections: two unequal sections, their gains add to the slope of a common bias step")
+        parameters = load_tank_case()
+        gates = np.array(parameters["varactor"]["sections"]["vvar1"]["gate_v"])
+        sections = {}
+        for name, slope in (("vss", 40e-15), ("vvar2", 120e-15)):
+            section = constant_section(0.0, 0.0, 1e-12, 4e-4)
+            for side in "pn":
+                section[side]["charge_c"] = (100e-15 * gates + 0.5 * slope * gates ** 2).tolist()
+            sections[name] = section
+        parameters["varactor"]["sections"] = sections
+        tank = model.Tank(parameters)
+        gains = model.section_gains(tank, 2, 0.5)
+        self.assertLess(gains["vss"], 0.0)
+
+        # Each side's slope reaches the tank through its 1 pF coupling, (Cc / (Cc + C))^2
+        ratio = 3.0 * ((1e-12 + 120e-15) / (1e-12 + 160e-15)) ** 2
+        self.assertAlmostEqual(gains["vvar2"] / gains["vss"] / ratio, 1.0, places=2)
+
+        # Move both sections together
+        step = 0.01
+        up = tank.solve(2, 0.5, {"vss": step, "vvar2": step})["f_lo_hz"]
+        down = tank.solve(2, 0.5, {"vss": -step, "vvar2": -step})["f_lo_hz"]
+        self.assertAlmostEqual(sum(gains.values()) / ((up - down) / (2.0 * step)), 1.0, places=3)
+
     def test_section_fit(self):
-        print("sections: two sections fitted from block files keep their own bias and capacitance")
+        print("sections: two sections fitted from block files keep their own level, capacitance and loss")
         with tempfile.TemporaryDirectory() as folder:
-            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
-                                                  "vvarl": (0.66, 100e-15, 0.8e-12, 2e-4)})
+            omega = write_section_blocks(folder, {"vvar1": (0.33, 200e-15, 1e-12, 4e-4),
+                                                  "vvar2": (0.7, 100e-15, 0.8e-12, 2e-4)})
             varactor = model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
         self.assertEqual(varactor["control_v"], [0.5, 1.0])
-        self.assertEqual(sorted(varactor["sections"]), ["vvar", "vvarl"])
-        for name, bias, capacitance, coupling in (("vvar", 1.1, 200e-15, 1e-12), ("vvarl", 0.66, 100e-15, 0.8e-12)):
+        self.assertEqual(sorted(varactor["sections"]), ["vvar1", "vvar2"])
+        for name, level, capacitance, coupling, conductance in (("vvar1", 0.33, 200e-15, 1e-12, 4e-4),
+                                                                ("vvar2", 0.7, 100e-15, 0.8e-12, 2e-4)):
             section = varactor["sections"][name]
-            self.assertAlmostEqual(section["bias_v"], bias)
+            self.assertAlmostEqual(section["channel_v"], level)
             gates = np.array(section["gate_v"])
-            self.assertLess(gates[0], bias)
-            self.assertGreater(gates[-1], bias)
+            self.assertLess(gates[0], 0.5 - 0.9)
+            self.assertGreater(gates[-1], 1.0 + 0.9)
             for side in "pn":
-                slope = np.gradient(np.array(section[side]["charge_c"][1]), gates)
-                self.assertAlmostEqual(float(np.mean(slope)) / capacitance, 1.0, places=6)
+                charge = np.array(section[side]["charge_c"])
+                self.assertEqual(charge.shape, gates.shape)
+                self.assertAlmostEqual(float(np.mean(np.gradient(charge, gates))) / capacitance, 1.0, places=6)
                 self.assertAlmostEqual(section[side]["coupling_f"] / coupling, 1.0, places=9)
+                for value, control in zip(section[side]["conductance_s"], (0.5, 1.0)):
+                    self.assertAlmostEqual(value / (conductance * control), 1.0, places=9)
 
     def test_missing_section_file(self):
         print("sections: a section's ramp file that is not there")
         with tempfile.TemporaryDirectory() as folder:
-            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
-                                                  "vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
-            os.remove(os.path.join(folder, "varactor_vvarl_n_1.00.dat"))
+            omega = write_section_blocks(folder, {"vvar1": (0.33, 200e-15, 1e-12, 4e-4),
+                                                  "vvar2": (0.7, 100e-15, 1e-12, 2e-4)})
+            os.remove(os.path.join(folder, "varactor_vvar2_n.dat"))
             with self.assertRaises(model.ModelError):
                 model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
 
     def test_garbled_section_file(self):
-        print("sections: a garbled line in a section's admittance file")
-        with tempfile.TemporaryDirectory() as folder:
-            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
-                                                  "vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
-            with open(os.path.join(folder, "varactor_ac_vvarl_p_0.50.dat"), "a") as handle:
-                handle.write(" 5.0e9 nan? 1.0e-3\n")
-            with self.assertRaises(model.ModelError):
-                model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
+        print("sections: a garbled line in a section's ramp file and in its admittance file")
+        for garbled in ("varactor_vvar2_p.dat", "varactor_ac_vvar2_p_0.50.dat"):
+            with tempfile.TemporaryDirectory() as folder:
+                omega = write_section_blocks(folder, {"vvar1": (0.33, 200e-15, 1e-12, 4e-4),
+                                                      "vvar2": (0.7, 100e-15, 1e-12, 2e-4)})
+                with open(os.path.join(folder, garbled), "a") as handle:
+                    handle.write(" 5.0e9 nan? 1.0e-3\n")
+                with self.assertRaises(model.ModelError):
+                    model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
 
     def test_section_entries_incomplete(self):
-        print("sections: a side's manifest entries missing, and a bias missing from the operating point")
+        print("sections: a side's ramp or one control's admittance missing, and a level missing")
+        for prefix in ("varactor vvar2 n", "varactor_ac vvar2 n 1.0"):
+            with tempfile.TemporaryDirectory() as folder:
+                omega = write_section_blocks(folder, {"vvar1": (0.33, 200e-15, 1e-12, 4e-4),
+                                                      "vvar2": (0.7, 100e-15, 1e-12, 2e-4)})
+                drop_manifest_lines(folder, prefix)
+                with self.assertRaises(model.ModelError):
+                    model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
         with tempfile.TemporaryDirectory() as folder:
-            omega = write_section_blocks(folder, {"vvar": (1.1, 200e-15, 1e-12, 4e-4),
-                                                  "vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
-            path = os.path.join(folder, "manifest.txt")
-            with open(path) as handle:
-                lines = handle.read().splitlines()
-            with open(path, "w") as handle:
-                handle.write("\n".join(line for line in lines if not line.startswith("varactor vvarl n")) + "\n")
-            with self.assertRaises(model.ModelError):
-                model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
-        with tempfile.TemporaryDirectory() as folder:
-            omega = write_section_blocks(folder, {"vvarl": (0.66, 100e-15, 1e-12, 2e-4)})
-            write_columns(os.path.join(folder, "operating.dat"), ["vvar", "vddv", "vb", "nbias", "tail"],
-                          [(1.0, 1.8, 0.6, 1.0, 0.002)])
+            omega = write_section_blocks(folder, {"vvar2": (0.7, 100e-15, 1e-12, 2e-4)})
+            write_columns(os.path.join(folder, "operating.dat"), ["vvar1", "vvar2", "vddv", "vb", "nbias", "tail"],
+                          [(0.33, 0.7, 1.8, 0.6, 1.0, 0.002)])
             with self.assertRaises(model.ModelError):
                 model.fit_varactors(model.read_manifest(folder, ("operating", "varactor")), omega)
 
@@ -464,6 +539,19 @@ class BlockDataTest(unittest.TestCase):
         self.assertAlmostEqual(admittance.imag / (2.0 * np.pi * frequency) / 300e-15, 1.0, places=3)
         admittance = model.fundamental(time, -current, frequency, 10) / phasor
         self.assertLess(admittance.imag, 0.0)
+
+    def test_summary_value(self):
+        print("data: a summary number by name and by name and key, and missing or non-numeric ones")
+        summary = {"f_lo_hz": 2.44e9, "section_gains_hz_per_v": {"vss": -3.5e7, "vvar1": -1.5e8},
+                   "corner": "tt", "flag": True}
+        self.assertEqual(model.summary_value(summary, "f_lo_hz", None, "s"), 2.44e9)
+        self.assertEqual(model.summary_value(summary, "section_gains_hz_per_v", "vvar1", "s"), -1.5e8)
+        for name, key in (("corner", None), ("flag", None), ("section_gains_hz_per_v", None),
+                          ("section_gains_hz_per_v", "vvar2"), ("f_lo_hz", "vss"), ("absent", None)):
+            with self.assertRaises(model.ModelError):
+                model.summary_value(summary, name, key, "s")
+        with self.assertRaises(model.ModelError):
+            model.summary_value([], "f_lo_hz", None, "s")
 
     def test_percent_error(self):
         print("data: agreement error in both directions")

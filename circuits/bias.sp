@@ -31,8 +31,8 @@ XRB1 LADDER1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=13 $ about 810 ohm, two 
 XRB2 LADDER1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=13 $ matched to XRB1
 
 * Filter the channel levels
-* The filter poles sit near 25 kHz with the decoupling at the varactors, so the
-* ladder's noise is gone at 1 MHz offset. Switches bypass the filter until
+* The filter poles sit near 20 kHz with the decoupling at the varactors, which
+* holds the lines' noise at 1 MHz offset well under the tank's. Switches bypass the filter until
 * VCO_EN rises and again while DIV_RST is high, so the levels settle during
 * the wake and are held when the divider is released.
 XRF1 LADDER1 VVAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ about 800 kohm

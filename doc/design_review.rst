@@ -3,7 +3,8 @@ Design review findings
 
 This table tracks the findings of the design review of the plan (R1 to R12),
 the cases of its second reading (S1 and S2), the review of the first
-landing (L1 to L9) and the review of the specification as built (T1 to T9). For each one it gives the case that fails, the fix in the
+landing (L1 to L9), the review of the specification as built (T1 to T9) and
+the review of the tank for a PLL (U1 to U6). For each one it gives the case that fails, the fix in the
 circuit, logic or benches, and the run that covers it. Unless a row says
 otherwise, its figures come from the last whole
 ``signoff run signoff/hohlo.toml``, the run whose table the README gives. In
@@ -255,4 +256,53 @@ these fixes.
      - The model takes its quad gate from the chain's own run in place of an ideal square driver, adds the RF source's series coil and integrates the switch conductance along the channel. The compress bench runs the gain bench's circuit at four RF levels at tt beside the model's own sweep.
      - The project row compression_model_agreement, the model's P1dB minus the transistors', within 1 dB at tt.
      - Made. At tt the transistor sweep gives +5.34 dBm and the model +4.97 dBm, a difference of -0.37 dB.
+
+Review of the tank for a PLL
+----------------------------
+
+The tank that centred the band was read again as the VCO of a charge-pump
+PLL, in short tank runs at the locked corners with lo_core extracted. U1 and
+U2 are serious and U3 to U6 minor. Figures in the failing cases come from
+those runs on the earlier design, and noise figures from .noise are
+estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - U1
+     - The varactor bias rides on the supply. At ss_cold VVAR's PMOS source sits in triode with 0.134 V across it, and the LO moves by -120 MHz/V with VDD in code 1 at VCTRL 0.65 V (1.62 to 1.72 V), and by -52 MHz/V at tt.
+     - VCTRL biases every varactor gate through its resistor, and the three sections hold their channels at VSS, VVAR1 and VVAR2 from a ladder fed by an lvt mirror copy of the bench current (``bias``). The LO now falls as VCTRL rises. The tune bench prints the bias devices' saturation margin and VVAR1 and VVAR2.
+     - The project rows tune_supply_pushing (at most 40 MHz/V in magnitude at tt and ss_cold, from tank runs at two supplies) and varactor_bias_headroom (at least 100 mV at every corner).
+     - Made. The pushing is 18 to 25 MHz/V over the five corners and 19 to 24 MHz/V at the crossings. The bias devices keep at least 458 mV above their saturation voltage (ss_cold).
+   * - U2
+     - The top of the window does not tune, 9 to 30 MHz/V above about 1.2 V, and at ss_cold_lowrc no code covers the band inside 0.4 to 1.4 V if the drawn tank is 15 to 20 fF a side lighter than estimated.
+     - The three C-V steps lie near 0.55, 0.92 and 1.35 V at tt, so the chosen code tunes across the whole window. The tune bench prints KVCO at 0.4, 0.8 and 1.2 V and the overlap of the chosen code with each neighbour inside the window. The fixed tank capacitors were re-centred to 5.55 um.
+     - The project row tune_code_overlap (at least 100 MHz at every corner). ``scripts/tank_margin.tcl`` with 20 fF less and 50 fF more a side at ss_cold, ss_cold_lowrc and ff_hot.
+     - Made. The overlap is at least 123 MHz at the five corners and 102 MHz at the ff_hot_highrc crossing. Every tuning row holds in all six margin runs (``doc/crossings.md``).
+   * - U3
+     - The varactor bias lines carry 28.5 and 21.5 nV/rtHz at 1 MHz at ss_cold, an estimated -110 dBc/Hz at 1 MHz from VVAR alone, about 12 dB above a Leeson estimate of the tank.
+     - The ladder levels reach the varactors through 800 kohm and 10 pF (VVAR1) or 7 pF (VVAR2), with MIMs at the varactors for the channel current at twice the VCO frequency. Switches bypass the filters until VCO_EN rises and again while DIV_RST is high, so the levels settle during the wake.
+     - The model bench prints the bias network's FM noise at 1 MHz from .noise beside a Leeson estimate, both estimates. The project row wake_varactor_levels_settled holds the filtered levels within 10 mV of their ladder at LO_READY.
+     - Made. At tt the lines give an estimated -131.6 dBc/Hz at the LO and the gate resistors -126.0 dBc/Hz, against a Leeson estimate of -119.7 dBc/Hz (noise factor 2 assumed). Over the five corners the bias network gives -124.1 to -125.4 dBc/Hz against -118.4 to -120.4 dBc/Hz. The level error at LO_READY is at most 5.6 mV in magnitude over the corners and crossings.
+   * - U4
+     - The tank margin is run only with added capacitance, but the gap of U2 opens with less.
+     - ``scripts/tank_margin.tcl`` runs the tune bench with 20 fF less and 50 fF more on each tank side, at ss_cold, ss_cold_lowrc and ff_hot.
+     - ``make crossings``, which ends with the margin runs.
+     - Made. All six runs hold every tuning row, with the band at least 0.16 V inside the window (``doc/crossings.md``).
+   * - U5
+     - The VCO header drops 39 mV at ss_cold against the plan's 30 mV.
+     - The VCO header has eight units. Five met 30 mV at ss_cold, but the fast crossings gave 31 to 41 mV with five.
+     - The project row vco_header_drop (at most 30 mV at every corner), from the tune bench's operating point.
+     - Made. The drop is at most 14 mV at ss_cold and 25 mV at ff_hot_low and ff_hot_lowhigh.
+   * - U6
+     - The 300-sample quadrature sigma of the extracted core, 1.17 and 1.23 degrees, is above the 1.0 degree budget, and nothing in the last change explains its rise from 0.81 and 0.85 degrees on the schematic core.
+     - No fix in this change. The driver input stage, which sets most of the spread, is to be enlarged when lo_core is next drawn.
+     - ``make quad-mismatch``.
+     - Not run again. The figures stand in the pending list as quad_mismatch_sigma.
 

@@ -10,10 +10,10 @@ namespace eval tank {
 
     # Run length and measurement window
     # Every run starts from the operating point with the chain enabled, so no
-    # power-up kick is left on VVAR when the window opens. The tank reaches its
-    # amplitude within 2 ns of the start pulse, and the varactor gates settle
-    # on their 2.6 kohm resistors with a time constant near 2 ns, so the
-    # window opens 8 ns in.
+    # power-up kick is left on the varactor gates when the window opens. The
+    # tank reaches its amplitude within 2 ns of the start pulse, and the
+    # varactor gates settle on their 2.6 kohm resistors with a time constant
+    # near 2 ns, so the window opens 8 ns in.
     variable stop 10.0037e-9
     variable window 2e-9
 

@@ -9,8 +9,8 @@ The table gives the CPU time (user plus sys) of one run of each bench at ss_cold
 | Bench | Runs in CI | Before (s) | Now (s) | Now (units) | What the run holds now |
 |---|---|---|---|---|---|
 | wake | 5 | 360 | 197 | 5.9 | Two tank runs for the band code, then 266 ns of the whole circuit with the sequencer, PD released at 31.4 ns |
-| tune | 5 | 243 | 157 | 4.7 | Codes 0 and 7, then 8 to 12 tank runs of 10 ns in one or two codes |
-| model | 5 | 146 | 133 | 4.0 | Block simulations, the fit, and two tank runs |
+| tune | 5 | 243 | 249 | 7.2 | Codes 0 and 7, then 14 to 20 tank runs of 10 ns: the chosen code's band edges and window ends, the window ends of both neighbours, one run at the raised supply, and one operating point |
+| model | 5 | 146 | 129 | 3.7 | Block simulations with one varactor ramp a side, the fit, two tank runs and one .noise deck |
 | compress | 1 (tt) | 241 | 191 | 5.7 | Four gain runs and the model's quad blocks, run at tt |
 | bank | 5, and 5 for the tank-capacitor fault | 44 | 31 | 0.9 | Codes 0 and 7 at VCTRL = 0.85 V |
 | gain | 5 | 63 | 38 | 1.1 | 120 ns of the LO chain with RF, started settled |
@@ -22,6 +22,8 @@ The table gives the CPU time (user plus sys) of one run of each bench at ss_cold
 | loop | 5 | 2 | 2 | 0.1 | AC of one driver stage |
 
 The flow (about 80 s), the sequencer bench, the layout, extraction and the checks of the two configurations add a few units. The planted faults rerun their rows at every corner: the Q phase swap runs five nominal quad runs, and the tank-capacitor fault five bank runs.
+
+The tune and model rows were timed again after the varactor bias change, the two benches running side by side on an otherwise idle machine whose CPU time unit was then 34.6 s. The tune bench grew by the runs that the overlap, the KVCO points and the pushing take, and the model bench lost 14 of its 15 varactor ramps. The whole `.ci/run` of that design took 14.3 minutes of wall time and 86.0 CPU-minutes in a clean clone, 24.8 and 149 units.
 
 ## What was cut
 
@@ -35,7 +37,7 @@ Both configurations solve every run with KLU. It took 10 to 40% off the quadratu
 
 ## Half step and longer run
 
-For each changed bench, a run with half the maximum step and a somewhat longer run were compared with the bench as it now stands, at ss_cold. The runs are `signoff sim` runs with lo_core extracted and the tank, bias and buffer as schematics, and the compression figures are at tt. Each figure must move by less than a tenth of its margin to the limit.
+These records were made on the design before the varactor bias change and were not repeated for it. For each changed bench, a run with half the maximum step and a somewhat longer run were compared with the bench as it now stands, at ss_cold. The runs are `signoff sim` runs with lo_core extracted and the tank, bias and buffer as schematics, and the compression figures are at tt. Each figure must move by less than a tenth of its margin to the limit.
 
 | Figure (row) | Limit | Now | Half step | Longer | Tenth of margin |
 |---|---|---|---|---|---|

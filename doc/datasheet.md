@@ -13,7 +13,7 @@ HOHLO gives you a quadrature LO at 2.400 to 2.480 GHz and two passive I/Q down-c
 | PD | input | VSS or VDD, asynchronous | Power-down, active high. High clears the sequencer at once and turns every header off. |
 | CLK32 | input | 32 MHz, VSS to VDD | Sequencer clock. It may run in power-down, where the sequencer gates it at its root. |
 | IBIAS | input | 100 uA into the pin | Bias current, from a source that keeps working with the pin 400 mV below VDD. The pin opens in power-down. |
-| VCTRL | input | 0.2 to 1.6 V | Tuning voltage of the VCO varactors, from a source of 1 kohm or less |
+| VCTRL | input | 0.2 to 1.6 V | Tuning voltage of the VCO varactors, from a source of 1 kohm or less. The LO falls as VCTRL rises. |
 | BAND0, BAND1, BAND2 | input | VSS or VDD, static | Band code of the VCO's capacitor bank, set before PD falls |
 | RFP, RFN | input | differential RF, 0 V DC | RF input at the quads, DC-coupled to the switches. The benches drive it from 50 ohm per side through 1 nH. |
 | IP, IN, QP, QN | output | differential IF | I and Q outputs with 1 pF on-chip hold capacitors, into 1 kohm loads |
@@ -48,27 +48,31 @@ Raise PD at any time to stop. Every enable and LO_READY fall together, and the m
 
 LO_READY is a counted delay, not a measurement of the LO. It rises at its count even with a dead VCO. The rows guarantee I and Q at full swing and within 10 degrees of quadrature at LO_READY when every operating condition above holds, PD has been high for at least 100 ns, the band code and VCTRL put the LO inside 2.400 to 2.480 GHz before PD falls, and IBIAS is present from the moment PD falls.
 
-While DIV_RST is high, from VCO_EN until 156 ns after PD falls, the divider and the drivers are held in reset with the VCO running, and the macro draws more than it does awake: 12.1 mA at tt against 11.4 mA after LO_READY, and 9.6 to 14.7 mA over the five corners (idd_reset_ma of the wake bench in the last whole sign-off run).
+While DIV_RST is high, from VCO_EN until 156 ns after PD falls, the divider and the drivers are held in reset with the VCO running, and the macro draws more than it does awake: 12.9 mA at tt against 12.2 mA after LO_READY, and 10.4 to 15.6 mA over the five corners (idd_reset_ma of the wake bench in the last whole sign-off run).
 
 ## Tuning and band code
 
-You choose the band code for each part. Code 0 gives the highest frequency, and each high bit adds capacitance to the tank. The tuning is laid out for a charge-pump PLL at the 1.62 V end. In the chosen code the LO reaches 2.400 GHz at 0.4 V or more and 2.480 GHz at 1.4 V or less, at least 0.3 V apart, so the mean in-band KVCO is at most 267 MHz/V at the LO. The whole band is also covered from VCTRL = 0.2 V to 1.6 V. The code that does so differs between parts, so your synthesizer or calibration must find it. You can count the LO at VCTRL = 0.85 V for codes 0 and 7, interpolate in 1/f^2 for 2.44 GHz as the tuning bench does, and take the neighbouring code if the band leans to one end of the window.
+You choose the band code for each part. Code 0 gives the highest frequency, and each high bit adds capacitance to the tank. The LO falls as VCTRL rises, so your phase detector or charge pump must be wired for a negative KVCO. The tuning is laid out for a charge-pump PLL at the 1.62 V end. In the chosen code both band edges lie between 0.4 and 1.4 V, at least 0.3 V apart, so the mean in-band KVCO is at most 267 MHz/V in magnitude at the LO. Inside that window each neighbouring code overlaps the chosen one by at least 100 MHz, so the neighbour still covers the band if your tank moves. The whole band is also covered from VCTRL = 0.2 V to 1.6 V. The code that does so differs between parts, so your synthesizer or calibration must find it. You can count the LO at VCTRL = 0.85 V for codes 0 and 7, interpolate in 1/f^2 for 2.44 GHz as the tuning bench does, and take the neighbouring code if the band leans to one end of the window.
 
-| Corner | Code | 2.400 GHz at (V) | 2.480 GHz at (V) | KVCO at 2.400 / 2.480 (MHz/V) |
-|---|---|---|---|---|
-| tt | 3 | 0.650 | 1.013 | 178 / 218 |
-| ss_cold | 1 | 0.458 | 0.793 | 217 / 265 |
-| ff_hot | 5 | 0.684 | 1.090 | 181 / 148 |
-| ss_cold_lowrc | 5 | 0.481 | 0.837 | 184 / 215 |
-| ff_hot_low | 5 | 0.625 | 1.026 | 198 / 130 |
+The varactor gates take VCTRL through their resistors, and the three varactor sections hold their channels at VSS and at two levels (VVAR1 and VVAR2) that a ladder sets from a mirror copy of IBIAS. The levels do not follow VDD, and the LO moves by 18 to 25 MHz/V with the supply over the five corners. The levels are filtered by poles near 20 and 28 kHz. The filter is bypassed until VCO_EN rises and while DIV_RST is high, so it is charged at LO_READY.
 
-These come from the tune bench in the last whole sign-off run (schematic tank, extracted lo_core). At ss_cold the band sits lowest, because VVAR there meets the headroom of its source at 1.62 V.
+| Corner | Code | 2.480 GHz at (V) | 2.400 GHz at (V) | KVCO at 2.480 / 2.400 (MHz/V) | KVCO at 0.4 / 0.8 / 1.2 V (MHz/V) | Overlap below / above (MHz) | Pushing (MHz/V) | Tank amplitude (V) | Bias margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 0.789 | 1.172 | -209 / -203 | -128 / -209 / -201 | 145 / 124 | 21.1 | 0.709 | 736 |
+| ss_cold | 2 | 0.704 | 1.084 | -217 / -209 | -113 / -214 / -208 | 133 / 131 | 25.1 | 0.692 | 458 |
+| ff_hot | 5 | 0.587 | 0.992 | -191 / -196 | -148 / -198 / -162 | 135 / 123 | 18.3 | 0.673 | 1000 |
+| ss_cold_lowrc | 5 | 0.720 | 1.059 | -238 / -229 | -117 / -235 / -206 | 165 / 152 | 22.7 | 0.683 | 458 |
+| ff_hot_low | 4 | 0.805 | 1.192 | -221 / -178 | -153 / -221 / -170 | 136 / 138 | 24.0 | 0.678 | 637 |
+
+These come from the tune bench in the last whole sign-off run (schematic tank, extracted lo_core). The pushing is taken at the tank run nearest 2.44 GHz, with VDD raised by 0.1 V, or lowered by 0.1 V at 1.98 V.
 
 ![Tuning map at tt](datasheet_tuning.png)
 
 The lines are the Python model at tt for the eight codes, and the dots are every transistor tank run of the tuning and model benches at the same corner (schematic tank, extracted lo_core). The grey band is 2.400 to 2.480 GHz.
 
-The tank carries allowances for parts that are not drawn yet: 56 fF across the coil for its winding capacitance and 40 fF a side of tank wiring. With 50 fF more on each tank side (`make crossings`), the tuning rows still hold at ss_cold and ff_hot, but at ss_cold 2.480 GHz moves up to 1.13 V, where KVCO has fallen to 68 MHz/V.
+The tank carries allowances for parts that are not drawn yet: 56 fF across the coil for its winding capacitance and 40 fF a side of tank wiring. With 20 fF less or 50 fF more on each tank side (`make crossings`, at ss_cold, ss_cold_lowrc and ff_hot), every tuning row still holds, and the band stays at least 0.16 V inside the window.
+
+Phase noise is not a row. The model bench estimates it at 1 MHz offset at the LO from .noise. Over the five corners the bias network (the varactor level lines and the gate resistors) gives -124.1 to -125.4 dBc/Hz, and a Leeson estimate of the tank, with its resistance and Q from .noise and an assumed noise factor of 2, gives -118.4 to -120.4 dBc/Hz. The 1 kohm VCTRL source of the benches adds -123.2 to -125.1 dBc/Hz, which stands for your loop filter's own noise.
 
 ## Performance
 
@@ -78,46 +82,51 @@ The source column says where each figure comes from. "Schematic blocks, extracte
 
 | Row | Limit | Min | Typ (tt) | Max | Worst of 30 samples | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Lower of the divided LO at Vctrl = 0.2 V and at 1.6 V, in the band code chosen to cover 2.400 to 2.480 GHz | max 2.4 | 2.313 | 2.313 | 2.341 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
-| Higher of the divided LO at Vctrl = 0.2 V and at 1.6 V, in the same band code | min 2.48 | 2.501 | 2.52 | 2.553 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| Lower of the divided LO at Vctrl = 0.2 V and at 1.6 V, in the band code chosen to cover 2.400 to 2.480 GHz | max 2.4 | 2.301 | 2.332 | 2.36 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
+| Higher of the divided LO at Vctrl = 0.2 V and at 1.6 V, in the same band code | min 2.48 | 2.535 | 2.574 | 2.589 |  | GHz | schematic blocks, extracted lo_core (tune bench) |
 | PD low to LO_READY, worst phase of PD against CLK32 | max 250 | 188.6 | 188.6 | 188.7 |  | ns | schematic blocks, extracted lo_core (wake bench) |
-| Smallest swing of I, Ib, Q and Qb at the LO driver outputs at LO_READY, as a share of VDD | min 90 | 95.6 | 100 | 100 |  | % | schematic blocks, extracted lo_core (wake bench) |
-| Quadrature error of the LO at LO_READY | max 10 | 0.04053 | 0.07032 | 0.1384 |  | deg | schematic blocks, extracted lo_core (wake bench) |
+| Smallest swing of I, Ib, Q and Qb at the LO driver outputs at LO_READY, as a share of VDD | min 90 | 95.67 | 100.1 | 100.1 |  | % | schematic blocks, extracted lo_core (wake bench) |
+| Quadrature error of the LO at LO_READY | max 10 | 0.03422 | 0.05498 | 0.1257 |  | deg | schematic blocks, extracted lo_core (wake bench) |
 | PD low until LO_READY is high and I and Q are at full swing and within 10 degrees of quadrature, typical corner | max 250 | 188.6 | 188.6 | 188.6 |  | ns | schematic blocks, extracted lo_core (wake bench) |
-| Quadrature error of the LO at the quads | max 3 | 0.03988 | 0.06965 | 0.1391 |  | deg | schematic blocks, extracted lo_core (quad bench) |
-| Quadrature error with no trim, every mismatch sample at 1.62 V, slow, -20 C | max 5 |  |  |  | 2.108 | deg | schematic blocks, extracted lo_core (quad bench) |
-| Differential RF at the quads to differential IF, the lower of I and Q | min -6 | -3.907 | -3.683 | -3.6 |  | dB | schematic blocks, extracted lo_core (gain bench) |
-| Magnitude of the I/Q conversion-gain difference | max 0.5 | 0.002022 | 0.009804 | 0.009804 |  | dB | schematic blocks, extracted lo_core (gain bench) |
-| Active supply current after LO_READY, bench current excluded | max 16 | 11.43 | 11.43 | 11.43 |  | mA | schematic blocks, extracted lo_core (wake bench) |
-| Current into VDD and IBIAS with PD high and CLK32 running, logic included as transistors | max 5 | 0.377 |  | 0.377 |  | uA | schematic blocks, extracted lo_core (pd bench) |
+| Quadrature error of the LO at the quads | max 3 | 0.03324 | 0.05556 | 0.1248 |  | deg | schematic blocks, extracted lo_core (quad bench) |
+| Quadrature error with no trim, every mismatch sample at 1.62 V, slow, -20 C | max 5 |  |  |  | 2.821 | deg | schematic blocks, extracted lo_core (quad bench) |
+| Differential RF at the quads to differential IF, the lower of I and Q | min -6 | -3.893 | -3.675 | -3.575 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Magnitude of the I/Q conversion-gain difference | max 0.5 | 0.001991 | 0.01034 | 0.01047 |  | dB | schematic blocks, extracted lo_core (gain bench) |
+| Active supply current after LO_READY, bench current excluded | max 16 | 12.19 | 12.19 | 12.19 |  | mA | schematic blocks, extracted lo_core (wake bench) |
+| Current into VDD and IBIAS with PD high and CLK32 running, logic included as transistors | max 5 | 0.3843 |  | 0.3843 |  | uA | schematic blocks, extracted lo_core (pd bench) |
 | Smallest loop phase margin of the LO drivers' self-biased input stages | min 60 | 79.98 | 94.05 | 98.52 |  | deg | schematic stage, extracted wire load (loop bench) |
-| Model against transistors, divided LO at Vctrl = 0.9 V | max 1 | 0.03541 | 0.09882 | 0.09882 |  | % | model against the schematic tank with extracted lo_core (model bench) |
+| Model against transistors, divided LO at Vctrl = 0.9 V | max 1 | 0.1104 | 0.1139 | 0.1601 |  | % | model against the schematic tank with extracted lo_core (model bench) |
 | Failed checks of the self-checking sequencer bench | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 | Outputs unknown after reset | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 | Worst setup slack of the routed sequencer, slow and fast | min 0 | 1.986 | 1.986 | 1.986 |  |  | routed sequencer (flow bench) |
 | Worst hold slack of the routed sequencer, slow and fast | min 0 | 0.1971 | 0.1971 | 0.1971 |  |  | routed sequencer (flow bench) |
 | Detailed-routing violations of the routed sequencer | max 0 | 0 | 0 | 0 |  |  | routed sequencer (flow bench) |
-| Input 1 dB compression point, from the model | min -6 | 4.971 | 4.971 | 4.971 |  | dBm | model (model bench) |
-| LO leakage at the RF port into 50 ohm, extracted core | max -50 | -59.98 | -58.8 | -58.44 |  | dBm | schematic blocks, extracted lo_core (leak bench) |
+| Input 1 dB compression point, from the model | min -6 | 5.012 | 5.012 | 5.012 |  | dBm | model (model bench) |
+| LO leakage at the RF port into 50 ohm, extracted core | max -50 | -60.08 | -58.9 | -58.49 |  | dBm | schematic blocks, extracted lo_core (leak bench) |
 | At LO_READY the tank is at 90% of its final amplitude and the LO is half the VCO frequency within 0.5%, so a divider running free is not taken for an LO | min 1 | 1 | 1 | 1 |  |  | schematic blocks, extracted lo_core (wake bench) |
-| LO at LO_READY with the band code nearest 2.44 GHz at VCTRL = 0.85 V and the VCTRL that the wake bench sets from it, so the wake figures are taken inside the 802.15.4 band | min 2.4 to max 2.48 | 2.437 | 2.448 | 2.448 |  | GHz | schematic blocks, extracted lo_core (wake bench) |
+| LO at LO_READY with the band code nearest 2.44 GHz at VCTRL = 0.85 V and the VCTRL that the wake bench sets from it, so the wake figures are taken inside the 802.15.4 band | min 2.4 to max 2.48 | 2.437 | 2.445 | 2.445 |  | GHz | schematic blocks, extracted lo_core (wake bench) |
 | Highest gated rail over the 2 ns before PD falls, so no header is partly on in power-down | min -50 to max 50 | 6.512e-05 | 8.924e-05 | 0.00113 |  | mV | schematic blocks, extracted lo_core (wake bench) |
 | VCO tail current when DIV_RST falls, as a share of its final value | min 95 to max 105 | 100 | 100 | 100 |  | % | schematic blocks, extracted lo_core (wake bench) |
-| VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.674 | 6.211 | 9.311 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| VCTRL at which the LO is 2.400 GHz in the chosen band code, inside the 0.4 V low end that a charge pump holds at 1.62 V | min 0.4 | 0.4579 | 0.65 | 0.684 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| VCTRL at which the LO is 2.480 GHz in the same band code, inside the 1.4 V high end that a charge pump holds | max 1.4 | 0.7933 | 1.013 | 1.09 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| VCTRL from 2.400 to 2.480 GHz in the chosen band code, so the mean in-band KVCO is at most 267 MHz/V at the LO | min 0.3 | 0.3355 | 0.363 | 0.4064 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Chosen band code, so a code is spare on each side of it for the tank's parasitics | min 1 to max 6 | 1 | 3 | 5 |  |  | schematic blocks, extracted lo_core (tune bench) |
-| Fractional band code that puts the LO at 2.440 GHz at VCTRL = 0.85 V, from the tank at both ends of the bank | min 1 to max 6 | 1.665 | 2.894 | 5.832 |  |  | schematic blocks, extracted lo_core (bank bench) |
-| Smallest differential tank amplitude over the tuning runs of the chosen band code, at or above the 0.55 V differential peak that the LO benches drive the buffer with | min 0.55 | 0.6642 | 0.7255 | 0.774 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 1.374 | 1.566 | 1.566 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.304 | 1.54 | 1.543 |  | V | schematic blocks, extracted lo_core (wake bench) |
-| Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.79 | -37.21 | -25.1 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| Highest quad gate over the quad bench, divider release included, at ss, 1.98 V, -20 C, the crossing where the gates once reached 2.17 V | max 1.98 | 1.803 |  | 1.803 |  | V | schematic blocks, extracted lo_core (quad bench) |
+| VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.404 | 5.971 | 8.722 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Filtered varactor channel level at LO_READY minus its ladder level, the one of VVAR1 and VVAR2 with the larger error, where 10 mV moves the LO by about 1 MHz | min -10 to max 10 | -2.439 | -0.8282 | -0.5765 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Lower of the VCTRLs at which the LO is 2.400 and 2.480 GHz in the chosen band code, inside the 0.4 V low end that a charge pump holds at 1.62 V | min 0.4 | 0.5866 | 0.7891 | 0.8047 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Higher of the same two VCTRLs, inside the 1.4 V high end that a charge pump holds | max 1.4 | 0.9917 | 1.172 | 1.192 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| VCTRL between the 2.400 and 2.480 GHz points of the chosen band code, so the mean in-band KVCO is at most 267 MHz/V in magnitude at the LO | min 0.3 | 0.3389 | 0.3831 | 0.4051 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Smaller overlap of the chosen band code's LO range inside 0.4 to 1.4 V with that of each neighbouring code, at least the band plus 20 MHz, so a neighbour still covers the band if the drawn tank moves it | min 100 | 123.2 | 124 | 152.1 |  | MHz | schematic blocks, extracted lo_core (tune bench) |
+| LO pushing by VDD in the chosen band code at the VCTRL midway between its band edges, from tank runs at the corner's supply and 0.1 V above it | min -40 to max 40 | 21.08 | 21.08 | 25.09 |  | MHz/V | schematic blocks, extracted lo_core (tune bench) |
+| Smallest drain-source voltage less saturation voltage of the mirror device and the ladder source that set the varactor channel levels, so the levels do not follow the supply | min 100 | 457.6 | 736.1 | 999.7 |  | mV | schematic blocks, extracted lo_core (tune bench) |
+| VDD less VDDV at the tuning bench's operating point in the chosen band code, the drop that the VCO header is budgeted | max 30 | 11.24 | 11.24 | 25.34 |  | mV | schematic blocks, extracted lo_core (tune bench) |
+| Chosen band code, so a code is spare on each side of it for the tank's parasitics | min 1 to max 6 | 2 | 3 | 5 |  |  | schematic blocks, extracted lo_core (tune bench) |
+| Fractional band code that puts the LO at 2.440 GHz at VCTRL = 0.85 V, from the tank at both ends of the bank | min 1 to max 6 | 2.086 | 3.339 | 5.175 |  |  | schematic blocks, extracted lo_core (bank bench) |
+| Smallest differential tank amplitude over the tuning runs of the chosen band code, at or above the 0.55 V differential peak that the LO benches drive the buffer with | min 0.55 | 0.6726 | 0.7093 | 0.7093 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 1.791 | 1.81 | 1.811 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.31 | 1.542 | 1.547 |  | V | schematic blocks, extracted lo_core (wake bench) |
+| Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.84 | -37.43 | -24.8 |  | mV | schematic blocks, extracted lo_core (wake bench) |
+| Highest quad gate over the quad bench, divider release included, at ss, 1.98 V, -20 C, the crossing where the gates once reached 2.17 V | max 1.98 | 1.802 |  | 1.802 |  | V | schematic blocks, extracted lo_core (quad bench) |
 | Highest RSTI over the quad bench, from VCO_EN through the divider release, at ss, 1.98 V, -20 C, against the 1.98 V device maximum of the reset gates | max 1.98 | 1.96 |  | 1.96 |  | V | schematic blocks, extracted lo_core (quad bench) |
 | VDD minus the IBIAS pin voltage while awake, the room left for a cascoded PMOS bench source with two saturation voltages of about 0.2 V | min 400 | 619.8 | 809.5 | 999.3 |  | mV | schematic blocks, extracted lo_core (wake bench) |
-| Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.27 | 1.401 | 1.526 |  | V | schematic blocks, extracted lo_core (tune bench) |
-| Model's input P1dB minus that of a transistor sweep of the gain bench at four RF levels, both from the available power of the 50 ohm sides | min -1 to max 1 | -0.2726 | -0.2726 | -0.2726 |  | dB | model against the gain bench's circuit with extracted lo_core (compress bench) |
+| Peak voltage on the six band-bank switch drains over the steady-state window of every tuning run, against the 1.98 V device maximum | max 1.98 | 1.281 | 1.407 | 1.52 |  | V | schematic blocks, extracted lo_core (tune bench) |
+| Model's input P1dB minus that of a transistor sweep of the gain bench at four RF levels, both from the available power of the 50 ohm sides | min -1 to max 1 | -0.2622 | -0.2622 | -0.2622 |  | dB | model against the gain bench's circuit with extracted lo_core (compress bench) |
 | Episodes of LO_READY high with VCO_EN low after power-ups from random register states, with PD high and with PD low | max 0 | 0 | 0 | 0 |  |  | RTL in Icarus (seq bench) |
 
 model_agreement takes the worse of VCTRL = 0.9 V and the steepest simulated VCTRL of the chosen code. The table was printed by `python3 scripts/plot_datasheet.py table` from that run's `spec/values.csv`. The same script, run without an argument, made the wake-up, tuning and compression plots from that run's wake waveform at tt and the model's tuning map and compression sweep at tt, and each PNG names the script in a comment. The layout plot comes from `scripts/plot_layout.py`.
@@ -132,10 +141,10 @@ The quadrature error was also run with 300 fixed-seed samples at ss_cold and ss_
 
 ## Limits of this datasheet
 
-- The VCO start-up kick in the benches is a seeded random current sized from a .noise run of the tank. Its size is an estimate.
+- The VCO start-up kick of the wake bench is a seeded random source sized from a .noise run of the tank, and its size is an estimate. The tuning and model benches start the tank with a short current pulse and read its steady state.
 - The coil is a lumped model with a Q of 10 at 5 GHz and 56 fF across its ends. Your own coil changes the tuning map, so the band code must be found on the part.
 - The tank wiring is an estimate of 40 fF a side until the VCO is drawn.
-- Over the whole range the band centre needs about five of the seven codes. At ff, 1.98 V, 85 C with high R and C, the code that centres 2.44 GHz at 0.85 V falls to 0.80, so the lowest code used is 1 and code 0 is the only spare on that side.
+- Over the whole range the band centre runs from code 1.81 to 5.18, so a code is spare at each end of the bank. The overlap of the chosen code with its neighbours is smallest at ff, 1.98 V, 85 C with high R and C, 102 MHz against the 100 MHz that the design holds (`doc/crossings.md`).
 
 ## Layout
 

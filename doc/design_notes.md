@@ -42,8 +42,10 @@
 - The quadrature bench's 60 mismatch samples took most of its CI time, at 78 ns each. They now start from the operating point with the bias and the VCO rail on and the divider in reset, release it at 1 ns and stop at 38 ns, which takes 13.5 s of CPU in place of 25 s. At 78 ns the whole sequence is not settled either, because VB, VCK and the divider's clock bias still recover from VCO_EN, and on seeds 1 to 10 at ss_cold its skew lies up to 0.03 degree from a 120 ns run. The short runs lie within 0.008 degree of that run. VB settles with a time constant near 17 ns after the release, so a stop at 30 ns left up to 0.025 degree. The gain and leakage benches start the same way and read 20 to 120 ns and 15.6 to 32 ns.
 - About 60% of the wake run's 360 ns lay before VCO_EN, at the 8 ps maximum step and with a noise breakpoint every 10 ps, although the circuit sat in power-down or settled its bias. A trrandom current source with a delay never started in ngspice, so the delayed noise kick is a trrandom voltage source driving a transconductance onto the tank. With steps allowed to grow to 100 ps, the tail current read at the single point where DIV_RST falls swung with the VCO's phase, because it ripples by about 3% at twice the VCO frequency, and read 100.76% in place of 100.0%. It is now averaged over one LO cycle there.
 - A clean-clone `.ci/run` started with an empty environment stalled in the flow's synthesis, because Yosys's abc hangs where TERM is unset and TMPDIR is long, and the flow script set TMPDIR inside its run folder. The flow now takes a short temporary folder under /tmp.
-- The varactor bias rode on the supply. At ss_cold VVAR's PMOS source had 0.13 V across it and sat in triode, VVAR followed VDD at 0.8 V/V, and the LO moved by -121 MHz/V with VDD (code 1, VCTRL 0.65 V, in tank runs at 1.62 and 1.72 V). Every varactor gate is now biased from VCTRL through its resistor, and each of three sections holds its channel at a fixed level (VSS, VVAR1 and VVAR2) from a ladder fed by a mirror copy of the bench current. The LO now falls as VCTRL rises. In `signoff sim` tune runs the pushing is 18 MHz/V at tt and 26 MHz/V at ss_cold.
-- The first three-section tank, 64, 58 and 64 um a side, reached 294 MHz/V at ss_cold in code 1 and left a band span of only 0.305 V there. The sections are now 54, 49 and 54 um, with the coupling capacitors scaled to keep their ratio, and the fixed capacitors were cut from 6.7 to 5.55 um so the bank centre runs from 1.75 to 5.10 over the locked corners and the crossings.
+- The varactor bias rode on the supply. At ss_cold VVAR's PMOS source had 0.13 V across it and sat in triode, VVAR followed VDD at 0.8 V/V, and the LO moved by -121 MHz/V with VDD (code 1, VCTRL 0.65 V, in tank runs at 1.62 and 1.72 V). Every varactor gate is now biased from VCTRL through its resistor, and each of three sections holds its channel at a fixed level (VSS, VVAR1 and VVAR2) from a ladder fed by a mirror copy of the bench current. The LO now falls as VCTRL rises. In the last whole signoff run the pushing is 21 MHz/V at tt and 25 MHz/V at ss_cold.
+- The first three-section tank, 64, 58 and 64 um a side, reached 294 MHz/V at ss_cold in code 1 and left a band span of only 0.305 V there. The sections are now 54, 49 and 54 um, with the coupling capacitors scaled to keep their ratio, and the fixed capacitors were cut from 6.7 to 5.55 um so the bank centre runs from 1.81 to 5.18 over the locked corners and the crossings.
 - The PMOS diode of the bias mirror took 1.3 V at ss_cold, which left XM1 only 95 mV above its saturation voltage even with the diode doubled. The PMOS sources are now lvt, and XM1 keeps about 0.47 V at ss_cold.
 - With the channel levels decoupled by long MOS capacitors alone, VVAR1 rippled 34 mV peak to peak at twice the VCO frequency and fell 15 mV within 0.1 ns when the filter bypass opened (40 ns tank run at ss_cold, code 2). The long channels are resistive at 9.8 GHz, so the ladder had been carrying the ripple current. A 3 pF MIM on VVAR1 and a 1.5 pF MIM on VVAR2 now take it. In `signoff sim` wake runs the filtered levels sit within 2.3 mV (ss_cold) and 4.1 mV (tt) of the ladder at LO_READY.
 - With four units the VCO header dropped 29 mV at ss_cold but 40 mV at ff_hot and 51 mV at ff_hot_low, where 85 C weakens the hvt header, and five units still gave 31 to 41 mV at the fast crossings (`make crossings`). It now has eight units, which give 25 mV at ff_hot_low in a `signoff sim` tune run, and the project row vco_header_drop holds 30 mV at every corner. The power-down current at ff_hot went from 0.377 to 0.384 uA.
+- The MOS decoupling capacitors were wired drain first (XCV1 VVAR1 VSS VSS VSS), so each was an off NMOS whose drain junction stood in for the gate capacitance. This held for the channel-level caps of the VCO, for the earlier VVAR cap and for the decoupling of every header unit, which was meant to give 3.4 pF. The model bench's .noise estimate found the VVAR1 filter near 3.4 pF where 8 pF was meant, and the lines then gave an estimated -120 dBc/Hz at 1 MHz, level with the Leeson estimate of the tank. The gate now takes the net in all three places, VVAR1 has 24 units, and the lines give -127 to -132 dBc/Hz over the five corners in the last whole signoff run.
+- With the larger filter caps the 400 uA ladder could not charge them inside the divider reset, and the filtered VVAR1 stood 14 mV below its ladder at LO_READY in a `signoff sim` wake run at ss_cold. The ladder now takes 800 uA through two resistors in parallel for each step, and the error is 2.4 mV there. The active current at tt went from 11.4 to 12.2 mA.

@@ -79,7 +79,7 @@ Every tuning row holds in all six runs. With 20 fF less a side the chosen code s
 
 ## What the crossings show
 
-- The tightest project row is tune_code_overlap at ff_hot_highrc, where the chosen code overlaps its neighbours by 102 and 103 MHz against the 100 MHz that the row holds. The high-R and high-C crossings give the smallest overlaps, 102 to 122 MHz, against 139 to 151 MHz at tt_lowrc.
+- The tightest project row is tune_code_overlap at ff_hot_highrc, where the chosen code overlaps its neighbours by 102 and 103 MHz against the 100 MHz that the row holds. The smaller overlap of each high-R and high-C crossing lies between 102 and 120 MHz, against 139 MHz at tt_lowrc.
 - The bank centre code runs from 1.81 (ff_hot_lowhigh) to 5.01 (tt_lowrc), so a code is spare at both ends of the bank at every crossing.
 - The VCO header drops at most 25.3 mV (ff_hot_lowhigh), and the varactor bias devices keep at least 480 mV above their saturation voltage.
 - The smallest wake swing is 95.1% at ss_hot_low, with a VB error of 15.4 mV against 30 mV and 601 mV of IBIAS headroom.

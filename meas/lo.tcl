@@ -88,6 +88,41 @@ proc lo::data_file {name} {
     return [file join $::env(SIGNOFF_DIR) $name]
 }
 
+# Read a wrdata file of one row as a dict of name to value
+proc lo::read_row {path names} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] ne ""} {
+            lappend rows [regexp -all -inline {\S+} $line]
+        }
+    }
+    close $channel
+    if {[llength $rows] != 2} {
+        fail "$path holds [llength $rows] lines, a header and one row expected"
+    }
+    lassign $rows header values
+    if {[llength $header] != [llength $values]} {
+        fail "$path: [llength $header] names and [llength $values] values"
+    }
+    set point [dict create]
+    foreach name $header value $values {
+        if {![finite $value]} {
+            fail "$path: $name is '$value'"
+        }
+        dict set point $name $value
+    }
+    foreach name $names {
+        if {![dict exists $point $name]} {
+            fail "$path: no value $name"
+        }
+    }
+    return $point
+}
+
 # Read a wrdata file into columns
 # A complex vector is written as two columns of the same name, the real part
 # first. They are returned as NAME.re and NAME.im.

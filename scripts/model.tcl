@@ -354,48 +354,13 @@ proc model::fixed_blocks {vcoPorts vcoLines {amplitudes {}}} {
 # The op plot is written as one row under its vector names, and the varactor
 # channel levels follow the fixed names as channel_NET.
 proc model::operating_point {} {
-    set point [read_row [file join $::env(SIGNOFF_DIR) model_blocks operating.dat] {vvar1 vvar2 vddv vb nbias tail}]
+    set point [lo::read_row [file join $::env(SIGNOFF_DIR) model_blocks operating.dat] {vvar1 vvar2 vddv vb nbias tail}]
     puts [format "model: VVAR1 %.4f V, VVAR2 %.4f V, VDDV %.4f V, VB %.4f V, tail %.3f mA" \
         [dict get $point vvar1] [dict get $point vvar2] [dict get $point vddv] [dict get $point vb] \
         [expr {[dict get $point tail] * 1e3}]]
     dict for {name value} $point {
         if {[regexp {^channel_(.+)$} $name -> net]} {
             puts [format "model: varactor channel %s at %.4f V" $net $value]
-        }
-    }
-    return $point
-}
-
-# Read a wrdata file of one row as a dict of name to value
-proc model::read_row {path names} {
-    if {![file isfile $path] || ![file readable $path]} {
-        lo::fail "cannot read $path"
-    }
-    set channel [open $path]
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] ne ""} {
-            lappend rows [regexp -all -inline {\S+} $line]
-        }
-    }
-    close $channel
-    if {[llength $rows] != 2} {
-        lo::fail "$path holds [llength $rows] lines, a header and one row expected"
-    }
-    lassign $rows header values
-    if {[llength $header] != [llength $values]} {
-        lo::fail "$path: [llength $header] names and [llength $values] values"
-    }
-    set point [dict create]
-    foreach name $header value $values {
-        if {![lo::finite $value]} {
-            lo::fail "$path: $name is '$value'"
-        }
-        dict set point $name $value
-    }
-    foreach name $names {
-        if {![dict exists $point $name]} {
-            lo::fail "$path: no value $name"
         }
     }
     return $point
@@ -706,34 +671,10 @@ proc model::start {} {
 proc model::chain_deck {title code control vcoPorts {map {}}} {
     variable root
     set vdd $::env(SIGNOFF_VDD)
-    set bits {}
-    foreach bit {0 1 2} {
-        lappend bits [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
-    }
-    lassign $bits band0 band1 band2
     set text [deck_head $title]
     append text [lo::hierarchy_text [file join $root circuits lo_chain.sp]] \n
-    append text [string map [list @VDD@ $vdd @VCTRL@ $control @B0@ $band0 @B1@ $band1 @B2@ $band2] \
-        [string map [list @SUPPLY@ [string trimright $tank::supplyLines]] {@SUPPLY@
-
-* Enables on, divider running
-vbias_en bias_en_source 0 @VDD@
-rbias_en bias_en_source bias_en 100
-vvco_en vco_en_source 0 @VDD@
-rvco_en vco_en_source vco_en 100
-vdiv_rst div_rst_source 0 0
-rdiv_rst div_rst_source div_rst 100
-
-* Static tuning inputs through their source resistance
-vctrl vctrl_source 0 dc @VCTRL@ ac 1
-rctrl vctrl_source vctrl 1k
-vb0 b0_source 0 @B0@
-rb0 b0_source b0 1k
-vb1 b1_source 0 @B1@
-rb1 b1_source b1 1k
-vb2 b2_source 0 @B2@
-rb2 b2_source b2 1k
-}]]
+    append text [string map [list @VDD@ $vdd] [string trimright $tank::supplyLines]] \n\n
+    append text [tank::input_lines $code $vdd "dc $control ac 1" 0] \n
     append text "\n* Tank, chain and RF terminations\n"
     append text "xv [join [port_nodes $vcoPorts $map] { }] vco\nxl tp tn vddv coil\n"
     append text [string trimright $tank::chainLines] \n [tank::extra_lines] \n
@@ -964,7 +905,7 @@ proc model::bias_noise {sections vcoLines} {
 proc model::tank_noise {} {
     variable resonancePoints
     set folder [file join $::env(SIGNOFF_DIR) model_blocks]
-    set gate [dict get [read_row [file join $folder tail_off.dat] gate] gate]
+    set gate [dict get [lo::read_row [file join $folder tail_off.dat] gate] gate]
     if {!(abs($gate) < 1e-3)} {
         lo::fail "the tail's gate sits at $gate V in the tank noise run, 0 V expected"
     }

@@ -28,6 +28,25 @@ iref ref 0 100u
 xref1 ref ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xref2 ibias ref bench bench sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 }
+    # Enables and static tuning inputs through their source resistance
+    variable inputLines {* Enables held on
+vbias_en bias_en_source 0 @VDD@
+rbias_en bias_en_source bias_en 100
+vvco_en vco_en_source 0 @VDD@
+rvco_en vco_en_source vco_en 100
+vdiv_rst div_rst_source 0 @DIV_RST@
+rdiv_rst div_rst_source div_rst 100
+
+* Static tuning inputs through their source resistance
+vctrl vctrl_source 0 @VCTRL@
+rctrl vctrl_source vctrl 1k
+vb0 b0_source 0 @B0@
+rb0 b0_source b0 1k
+vb1 b1_source 0 @B1@
+rb1 b1_source b1 1k
+vb2 b2_source 0 @B2@
+rb2 b2_source b2 1k
+}
     variable chainLines {xdut vdd 0 bias_en vco_en div_rst ibias tp tn vddv nbias vvar1 vvar2 rfp rfn ip in qp qn lo_chain
 rrfp rfp 0 50
 rrfn rfn 0 50
@@ -46,36 +65,18 @@ proc tank::write_deck {path code vctrl {vdd ""} {op 0}} {
     if {$vdd eq ""} {
         set vdd $::env(SIGNOFF_VDD)
     }
-    set bits {}
-    foreach bit {0 1 2} {
-        lappend bits [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
-    }
-    lassign $bits band0 band1 band2
     set channel [open $path w]
     puts $channel "HOHLO tuning run, band code $code, VCTRL $vctrl V"
     puts $channel ".include $::env(SIGNOFF_HEADER)"
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
     puts $channel [lo::hierarchy_text [file join $root circuits lo_chain.sp]]
-    set template [string map [list @SUPPLY@ [string trimright $tank::supplyLines] @CHAIN@ [string trimright $tank::chainLines]] {
+    # Release the divider after the tank has started
+    set inputs [input_lines $code $vdd $vctrl "pwl(0 $vdd 4n $vdd 4.1n 0)"]
+    set template [string map [list @SUPPLY@ [string trimright $tank::supplyLines] @INPUTS@ $inputs \
+        @CHAIN@ [string trimright $tank::chainLines]] {
 @SUPPLY@
 
-* Enables held on, divider released after the tank has started
-vbias_en bias_en_source 0 @VDD@
-rbias_en bias_en_source bias_en 100
-vvco_en vco_en_source 0 @VDD@
-rvco_en vco_en_source vco_en 100
-vdiv_rst div_rst_source 0 pwl(0 @VDD@ 4n @VDD@ 4.1n 0)
-rdiv_rst div_rst_source div_rst 100
-
-* Static tuning inputs through their source resistance
-vctrl vctrl_source 0 @VCTRL@
-rctrl vctrl_source vctrl 1k
-vb0 b0_source 0 @B0@
-rb0 b0_source b0 1k
-vb1 b1_source 0 @B1@
-rb1 b1_source b1 1k
-vb2 b2_source 0 @B2@
-rb2 b2_source b2 1k
+@INPUTS@
 
 * Start the tank with a short current pulse
 * These runs read the steady state alone, so 0.12 pC puts about 0.2 V on the
@@ -95,9 +96,22 @@ xl tp tn vddv coil
         set control [transient_control]
     }
     set template [string map [list @CONTROL@ $control] $template]
-    puts $channel [string map [list @VDD@ $vdd @VCTRL@ $vctrl @B0@ $band0 @B1@ $band1 @B2@ $band2 @STOP@ $tank::stop \
-        @EXTRA@ [extra_lines]] $template]
+    puts $channel [string map [list @VDD@ $vdd @STOP@ $tank::stop @EXTRA@ [extra_lines]] $template]
     close $channel
+}
+
+# Enables and tuning inputs of one band code
+# The band bits sit at the supply or at VSS, and the divider reset and VCTRL
+# take the source text given.
+proc tank::input_lines {code vdd vctrl reset} {
+    variable inputLines
+    set bits {}
+    foreach bit {0 1 2} {
+        lappend bits [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
+    }
+    lassign $bits band0 band1 band2
+    string trimright [string map [list @VDD@ $vdd @DIV_RST@ $reset @VCTRL@ $vctrl \
+        @B0@ $band0 @B1@ $band1 @B2@ $band2] $inputLines]
 }
 
 # Control section of a tuning run
@@ -205,30 +219,7 @@ proc tank::operating {code vctrl} {
     puts "operating point of band code $code at VCTRL $vctrl V"
     set folder [simulate $name $deck "the operating point of band code $code"]
     file rename -force [file join [pwd] op.dat] [file join $folder op.dat]
-    set channel [open [file join $folder op.dat]]
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] ne ""} {
-            lappend rows [regexp -all -inline {\S+} $line]
-        }
-    }
-    close $channel
-    if {[llength $rows] != 2 || [llength [lindex $rows 0]] != [llength [lindex $rows 1]]} {
-        lo::fail "op.dat of band code $code holds no header and row of equal length"
-    }
-    set point [dict create]
-    foreach name [lindex $rows 0] value [lindex $rows 1] {
-        if {![lo::finite $value]} {
-            lo::fail "op.dat of band code $code: $name is '$value'"
-        }
-        dict set point $name $value
-    }
-    foreach name {vdd vddv vvar1 vvar2 mirror ladder} {
-        if {![dict exists $point $name]} {
-            lo::fail "op.dat of band code $code has no value $name"
-        }
-    }
-    return $point
+    return [lo::read_row [file join $folder op.dat] {vdd vddv vvar1 vvar2 mirror ladder}]
 }
 
 # Simulate one code and control voltage

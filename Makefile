@@ -64,6 +64,8 @@ test: sequencer layout
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-# Draw lo_core in batch Magic, written to build/layout
+# Draw the drawn blocks in batch Magic, written to build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl </dev/null
+	for block in lo_core vco buffer; do $(MAGIC) layout/$$block.tcl </dev/null || exit 1; done

@@ -65,7 +65,7 @@ vstep step 0 dc 0 trrandom(2 9.973p 218.4993935n 0 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(lo_ready) v(xdut.div_rst) v(xdut.xc.xc.li) v(xdut.xc.xc.lib) v(xdut.xc.xc.lq) v(xdut.xc.xc.lqb) v(xdut.xc.xc.gi) v(xdut.xc.xc.gib) v(xdut.xc.xc.gq) v(xdut.xc.xc.gqb) v(xdut.tp) v(xdut.tn) i(vdd) v(xdut.xc.vb) v(xdut.vddv) v(xdut.xc.vddd) v(xdut.xc.vddb) v(ibias) v(xdut.xc.rsti) @m.xdut.xv.xm3.msky130_fd_pr__nfet_01v8[id]
+save v(pd) v(lo_ready) v(xdut.div_rst) v(xdut.xc.xc.li) v(xdut.xc.xc.lib) v(xdut.xc.xc.lq) v(xdut.xc.xc.lqb) v(xdut.xc.xc.gi) v(xdut.xc.xc.gib) v(xdut.xc.xc.gq) v(xdut.xc.xc.gqb) v(xdut.tp) v(xdut.tn) i(vdd) v(xdut.xc.vb) v(xdut.vddv) v(xdut.xc.vddd) v(xdut.xc.vddb) v(ibias) v(xdut.xc.rsti) i(l.xdut.xl.l1) i(l.xdut.xl.l2)
 save v(xdut.vvar1) v(xdut.vvar2) v(xdut.xc.xb.ladder1) v(xdut.xc.xb.ladder2)
 * Let the step grow to 100 ps in power-down and while the bias settles
 * The run ends 46 ns after LO_READY, because VB is still settling there with a
@@ -92,7 +92,9 @@ let vddd = v(xdut.xc.vddd)
 let vddb = v(xdut.xc.vddb)
 let ibias = v(ibias)
 let rsti = v(xdut.xc.rsti)
-let itail = @m.xdut.xv.xm3.msky130_fd_pr__nfet_01v8[id]
+* Read the tail current where it enters the coil's centre tap, because the
+* extracted VCO numbers its devices afresh
+let itail = i(l.xdut.xl.l2) - i(l.xdut.xl.l1)
 let vvar1 = v(xdut.vvar1)
 let vvar2 = v(xdut.vvar2)
 let ladder1 = v(xdut.xc.xb.ladder1)

@@ -12,8 +12,4 @@ XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 p
 * Mirror the bias diode into the tail
 XM3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=22 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 22 copies of the 100 uA diode unit, 2.2 mA keeps the 0.95 V swing with the lower loads
 
-* Estimate the output wiring
-CwP OUTP VSS 10f $ route to the divider
-CwN OUTN VSS 10f $ route to the divider
-
 .ends buffer

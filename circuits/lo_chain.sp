@@ -32,4 +32,13 @@ XB VDD VDDB VSS IBIAS BIAS_ENI BIAS_ENB VCO_ENI VCO_ENB DIV_RST NBIAS VVAR1 VVAR
 * Buffer the tank and make the LO
 XBF VDDV VSS TP TN CKP CKN NBIAS buffer
 XC VDDD VSS CKP CKN RSTI RSTB VCK VB RFP RFN IP IN QP QN lo_core
+
+* Estimate the routes between the drawn blocks
+* The top level is not drawn yet. The tank pins reach the buffer's inputs
+* over about 50 um of fourth metal, and the buffer's outputs reach the core's
+* clock pins over about 100 um, near 0.1 fF per um.
+CRTP TP VSS 5f
+CRTN TN VSS 5f
+CRCKP CKP VSS 10f
+CRCKN CKN VSS 10f
 .ends lo_chain

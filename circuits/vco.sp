@@ -52,8 +52,8 @@ XCV1 VSS VVAR1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=2
 XCV2 VSS VVAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5.7 pF at 0.72 V and ss_cold
 
 * Add the fixed tank capacitance
-XC3 TP TN sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55 $ centres the bank between code 1.8 at the high-RC crossings and 5.1 at ss_cold_lowrc
-XC4 TN TP sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55 $ reversed copy of XC3 for symmetric plate parasitics
+XC3 TP TN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ centres the bank between code 1.4 at the high-RC crossings and 5.5 at ss_cold_lowrc with the tank drawn
+XC4 TN TP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ reversed copy of XC3 for symmetric plate parasitics
 
 * Lower the frequency with each high band bit
 * Each band node sits at 0.6 VDDV on its own poly divider, so an open switch stays
@@ -61,49 +61,41 @@ XC4 TN TP sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55 $ reversed copy of XC3 for sy
 * VDDV, so the nodes rise with the rail that kicks them through the MIM.
 
 * Switch band bit 0
-XCP00 TP BANDP0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ unit step, 50 MHz or more at the low end of the bank
+XCP00 TP BANDP0 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ unit step near 45 MHz at tt, so each code overlaps its neighbours by 100 MHz with the drawn bank's unequal steps
 XMP0 BANDP0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit Q near 15 at ss_cold
 XRP0 BANDP0 VDDV VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm to VDDV, 10 uA when the switch is on
 XBP0 BANDP0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm, sets the open node at 0.6 VDDV
-XCN00 TN BANDN0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ unit step, 50 MHz or more at the low end of the bank
+XCN00 TN BANDN0 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ unit step near 45 MHz at tt, so each code overlaps its neighbours by 100 MHz with the drawn bank's unequal steps
 XMN0 BANDN0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit Q near 15 at ss_cold
 XRN0 BANDN0 VDDV VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm to VDDV, 10 uA when the switch is on
 XBN0 BANDN0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm, sets the open node at 0.6 VDDV
 
 * Switch band bit 1
-XCP10 TP BANDP1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCP11 TP BANDP1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
+XCP10 TP BANDP1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCP11 TP BANDP1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
 XMP1 BANDP1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with the unit count
 XRP1 BANDP1 VDDV VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm to VDDV, 10 uA when the switch is on
 XBP1 BANDP1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm, sets the open node at 0.6 VDDV
-XCN10 TN BANDN1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCN11 TN BANDN1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
+XCN10 TN BANDN1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCN11 TN BANDN1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
 XMN1 BANDN1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with the unit count
 XRN1 BANDN1 VDDV VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm to VDDV, 10 uA when the switch is on
 XBN1 BANDN1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm, sets the open node at 0.6 VDDV
 
 * Switch band bit 2
-XCP20 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCP21 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCP22 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCP23 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
+XCP20 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCP21 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCP22 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCP23 TP BANDP2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
 XMP2 BANDP2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with the unit count
 XRP2 BANDP2 VDDV VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm to VDDV, 10 uA when the switch is on
 XBP2 BANDP2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm, sets the open node at 0.6 VDDV
-XCN20 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCN21 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCN22 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
-XCN23 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ binary copy of the unit
+XCN20 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCN21 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCN22 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
+XCN23 TN BANDN2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ binary copy of the unit
 XMN2 BANDN2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled with the unit count
 XRN2 BANDN2 VDDV VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm to VDDV, 10 uA when the switch is on
 XBN2 BANDN2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm, sets the open node at 0.6 VDDV
-
-* Estimate the tank wiring
-* In the extracted lo_core a quad gate net carries 9.2 fF to VSS over 32 um of
-* switch gate and its route, about 0.29 fF per um of device. A tank side holds
-* 96 um of device (pair drain and gate, buffer input), so 28 fF, and its route
-* to the coil pin adds about 12 fF (120 um of metal 4 at 0.1 fF/um).
-CwP TP VSS 40f $ tank wire estimate
-CwN TN VSS 40f $ tank wire estimate
 
 .ends vco

@@ -131,11 +131,36 @@ proc model::select {lines nets {keep 1}} {
 }
 
 # Write a subcircuit from picked lines
+# An extracted netlist couples each net to its neighbours, so a capacitor can
+# reach a net that no other line of the block holds. Its far end goes to VSS,
+# where it still loads the block, in place of a floating node.
 proc model::group {name ports lines} {
     if {![llength $lines]} {
         lo::fail "no netlist lines for block $name"
     }
-    return ".subckt $name [join $ports { }]\n[join $lines \n]\n.ends $name\n"
+    set known [lmap port $ports {string tolower $port}]
+    foreach line $lines {
+        if {![string match -nocase c* $line]} {
+            lappend known {*}[line_nets $line]
+        }
+    }
+    set body {}
+    foreach line $lines {
+        if {[string match -nocase c* $line]} {
+            set words [split $line]
+            foreach index {1 2} {
+                if {[string tolower [lindex $words $index]] ni $known} {
+                    if {"vss" ni $known} {
+                        lo::fail "block $name has a capacitor to [lindex $words $index] and no vss port to tie it to"
+                    }
+                    lset words $index vss
+                }
+            }
+            set line [join $words]
+        }
+        lappend body $line
+    }
+    return ".subckt $name [join $ports { }]\n[join $body \n]\n.ends $name\n"
 }
 
 # Add a data file to the manifest
@@ -217,7 +242,8 @@ xv vddv 0 tp tn nbias vctrl vvar1 vvar2 b0 b1 b2 model_fixed
 # Find the varactor sections of the vco
 # A varactor is a MOSFET whose drain and source share its channel net. Its
 # gate is coupled to TP or TN by a MIM and tied to VCTRL by one resistor, and
-# the two gates on one channel net form a section. A MOS capacitor whose gate
+# the two gates on one channel net form a section. An extracted varactor is
+# one device a finger, and its fingers share the gate. A MOS capacitor whose gate
 # meets neither a tank MIM nor a resistor to VCTRL is left to the fixed part.
 # The sections come back as a dict of channel net to side to gate net.
 proc model::varactor_sections {vcoLines} {
@@ -263,7 +289,7 @@ proc model::varactor_sections {vcoLines} {
             lo::fail "varactor $name: gate $gate is tied to [lindex $ties 0], vctrl expected"
         }
         set side [expr {$tanks eq "tp" ? "p" : "n"}]
-        if {[dict exists $sections $drain $side]} {
+        if {[dict exists $sections $drain $side] && [dict get $sections $drain $side] ne $gate} {
             lo::fail "varactor channel $drain holds two gates on side $side\
                 ([dict get $sections $drain $side] and $gate)"
         }

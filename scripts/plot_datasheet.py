@@ -147,7 +147,7 @@ def plot_wake():
         logic.plot(time, data[name], label=label)
     logic.set_ylabel("V")
     logic.legend(loc="center left", fontsize=8)
-    logic.set_title("Wake-up at tt, whole circuit with the sequencer (schematic, extracted lo_core)", fontsize=9)
+    logic.set_title("Wake-up at tt, whole circuit with the sequencer (extracted VCO, buffer and lo_core)", fontsize=9)
     for name, label in (("li", "I"), ("lq", "Q")):
         lo.plot(time, data[name], label=label, linewidth=0.6)
     lo.set_ylabel("driver output (V)")
@@ -163,8 +163,12 @@ SOURCES = {
     "seq": "RTL in Icarus",
     "flow": "routed sequencer",
     "loop": "schematic stage, extracted wire load",
-    "model_agreement": "model against the schematic tank with extracted lo_core",
-    "compression_model_agreement": "model against the gain bench's circuit with extracted lo_core",
+    "quad": "schematic bias and headers, extracted buffer and lo_core",
+    "gain": "schematic bias and headers, extracted buffer and lo_core",
+    "leak": "schematic bias and headers, extracted buffer and lo_core",
+    "compress": "schematic bias and headers, extracted buffer and lo_core",
+    "model_agreement": "model against the extracted tank and chain",
+    "compression_model_agreement": "model against the gain bench's circuit with extracted buffer and lo_core",
 }
 
 
@@ -215,7 +219,7 @@ def print_table(path=None):
         else:
             cells = ["not measured", "", "", ""]
         bench = spec["figure"].split(".")[0]
-        source = SOURCES.get(name, SOURCES.get(bench, "schematic blocks, extracted lo_core")) + f" ({bench} bench)"
+        source = SOURCES.get(name, SOURCES.get(bench, "schematic bias, headers and coil, extracted VCO, buffer and lo_core")) + f" ({bench} bench)"
         print(f"| {spec.get('about', name)} | {limit} | " + " | ".join(cells)
               + f" | {spec.get('unit', '')} | {source} |")
 

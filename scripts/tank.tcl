@@ -171,9 +171,10 @@ quit 0
 }
 
 # Add or take capacitance on each tank side for a margin run
-# TANK_EXTRA_CAP, in farads, is set only by the margin run outside CI. A
-# negative value stands for a lighter drawn tank. It is taken off the 40 fF
-# wiring estimate of each side, so it may not exceed that estimate.
+# TANK_EXTRA_CAP, in farads, is set only by the margin run outside CI. The
+# tank is drawn, so the margin stands for the coil and the top-level routes,
+# which are still a lumped model and estimates. A negative value stands for a
+# lighter coil, and -40 fF a side is about a third of its winding capacitance.
 proc tank::extra_lines {} {
     if {![info exists ::env(TANK_EXTRA_CAP)]} {
         return ""

@@ -61,3 +61,14 @@ XC2 TP GQ sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XR2 GQ VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10
 XM5 VVAR1 GQ VVAR1 VSS sky130_fd_pr__nfet_01v8 w=58 l=0.5 nf=6
 .ends crowded
+.subckt fingers VSS TP TN VCTRL VVAR1
+XC1 TP GP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XR1 GP VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10
+X0 VVAR1 GP VVAR1 VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.5
+X1 VVAR1 GP VVAR1 VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.5
+XC2 TN GN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XR2 GN VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=10
+X2 VVAR1 GN VVAR1 VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.5
+X3 VVAR1 GN VVAR1 VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.5
+C0 GP TP 1.7e-14
+.ends fingers

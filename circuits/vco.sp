@@ -48,8 +48,8 @@ XMHN VVAR2 GHN VVAR2 VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=5 ad=7.83 as=7.83
 * filter bypass opened. The MOS caps are the filter's bulk capacitance.
 XCR1 VVAR1 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 3 pF, ripple near 4 mV peak to peak
 XCR2 VVAR2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, the high section's gates swing less against its channel
-XCV1 VSS VVAR1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 7 pF at 0.33 V and ss_cold, in depletion
-XCV2 VSS VVAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 5.7 pF at 0.72 V and ss_cold
+XCV1 VSS VVAR1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 7 pF at 0.33 V and ss_cold, in depletion
+XCV2 VSS VVAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 5.7 pF at 0.72 V and ss_cold
 
 * Add the fixed tank capacitance
 XC3 TP TN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ centres the bank between code 1.4 at the high-RC crossings and 5.5 at ss_cold_lowrc with the tank drawn

@@ -16,7 +16,7 @@ set size(couple_middle) {w 12.6 l 12.6}
 set size(couple_high)   {w 13.3 l 13.3}
 set size(gate_res)      {w 1.41 l 10}
 set size(fixed)         {w 5.25 l 5.25}
-set size(decap_mos)     {w 10 l 10 nf 8}
+set size(decap_mos)     {w 20 l 20}
 set size(decap_middle)  {w 38 l 38}
 set size(decap_high)    {w 27 l 27}
 set size(bank_cap)      {w 5.0 l 5.0}
@@ -337,32 +337,32 @@ proc draw_fixed {} {
 }
 
 # Channel-level decoupling below the bank
-# Three MOS rows on VVAR1 and one on VVAR2 sit between the two MIMs. Each row's
+# Two MOS rows on VVAR1 and one on VVAR2 sit between the two MIMs. Each row's
 # strips drop to a tap line below it, and the levels arrive from the centre
 # on third metal, VVAR1 at x = 8 and VVAR2 at x = -8, then cross on second metal.
 proc draw_decap {yb} {
     global size
-    set rows [list cv1_a [expr {$yb - 7.0}] cv1_b [expr {$yb - 20.0}] cv1_c [expr {$yb - 33.0}] cv2 [expr {$yb - 46.0}]]
-    set last [expr {$yb - 52.3}]
+    set rows [list cv1_a [expr {$yb - 12.0}] 3 cv1_b [expr {$yb - 35.0}] 3 cv2 [expr {$yb - 58.0}] 2]
+    set last [expr {$yb - 69.3}]
     tap p -43.0 $yb 43.0 $yb
-    foreach {name y} $rows {
-        mos $name sky130_fd_pr__nfet_01v8 [dict merge $size(decap_mos) {botc 0}] 0 $y
+    foreach {name y fingers} $rows {
+        mos $name sky130_fd_pr__nfet_01v8 [dict merge $size(decap_mos) [list nf $fingers botc 0]] 0 $y
         gate_bar $name top
-        set tap [expr {$y - 6.3}]
+        set tap [expr {$y - 11.3}]
         tap p -43.0 $tap 43.0 $tap
-        foreach k {0 1 2 3 4 5 6 7 8} {
+        for {set k 0} {$k <= $fingers} {incr k} {
             set x [strip_x $name $k]
-            rect metal1 [expr {$x - 0.115}] $tap [expr {$x + 0.115}] [expr {$y - 4.5}]
+            rect metal1 [expr {$x - 0.115}] $tap [expr {$x + 0.115}] [expr {$y - 9.5}]
         }
         lassign [pad_span $name top] y1 y2
-        set sign [expr {$name eq "cv2" ? 1 : -1}]
-        stack [expr {$sign * 36.0}] [expr {($y1 + $y2) / 2.0}] 1 2
+        set gate($name) [expr {$name eq "cv2" ? [finger_x $name 1] : [finger_x $name 0]}]
+        stack $gate($name) [expr {($y1 + $y2) / 2.0}] 1 2
     }
     foreach x {-43.0 43.0} {wire metal1 0.4 $x $last $x $yb}
 
     # Gate lines of the rows
-    wire metal2 0.4 -36.0 [expr {$yb - 33.0 + 5.3}] -36.0 [expr {$yb + 1.5}]
-    wire metal2 0.4 36.0 [expr {$yb - 46.0 + 5.3}] 36.0 [expr {$yb + 4.0}]
+    wire metal2 0.4 $gate(cv1_a) [expr {$yb - 35.0 + 10.3}] $gate(cv1_a) [expr {$yb + 1.5}]
+    wire metal2 0.4 $gate(cv2) [expr {$yb - 58.0 + 10.3}] $gate(cv2) [expr {$yb + 4.0}]
 
     # Level lines from the centre
     wire metal3 0.4 8.0 -42.0 8.0 [expr {$yb + 1.5}]

@@ -13,8 +13,9 @@ namespace eval tank {
     # power-up kick is left on the varactor gates when the window opens. The
     # tank reaches its amplitude within 2 ns of the start pulse, and the
     # varactor gates settle on their 2.6 kohm resistors with a time constant
-    # near 2 ns, so the window opens 8 ns in.
-    variable stop 10.0037e-9
+    # near 2 ns, so the window opens 6 ns in. A window from 8 to 10 ns moved
+    # the tune bench's band edges by at most 2.6 mV.
+    variable stop 8.0037e-9
     variable window 2e-9
 
     # Control voltage at which band codes are compared

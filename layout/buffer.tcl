@@ -151,17 +151,6 @@ proc draw_buffer {} {
 }
 
 # Draw, then write every cell and the GDS
-# A Tcl error leaves batch Magic waiting at its prompt, so stop it here.
-if {[catch {
+write_block buffer {
     draw_buffer
-    load buffer
-    select top cell
-    cd $out
-    writeall force
-    gds write buffer.gds
-    puts "wrote $out/buffer.gds"
-} message]} {
-    puts stderr "buffer.tcl: $message"
-    exit 1
 }
-quit -noprompt

@@ -311,3 +311,22 @@ proc use {cell name x y {orient 0}} {
     identify $name
     select clear
 }
+
+# Run a block's drawing, write every cell and its GDS, and leave Magic
+# A Tcl error leaves batch Magic waiting at its prompt, so stop it here.
+proc write_block {cell body} {
+    global out
+    if {[catch {
+        uplevel #0 $body
+        load $cell
+        select top cell
+        cd $out
+        writeall force
+        gds write $cell.gds
+        puts "wrote $out/$cell.gds"
+    } message]} {
+        puts stderr "$cell.tcl: $message"
+        exit 1
+    }
+    quit -noprompt
+}

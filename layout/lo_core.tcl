@@ -521,21 +521,10 @@ proc draw_top {} {
 }
 
 # Draw bottom-up, then write every cell and the GDS
-# A Tcl error leaves batch Magic waiting at its prompt, so stop it here.
-if {[catch {
+write_block lo_core {
     draw_latch
     draw_divider
     draw_driver
     draw_quad
     draw_top
-    load lo_core
-    select top cell
-    cd $out
-    writeall force
-    gds write lo_core.gds
-    puts "wrote $out/lo_core.gds"
-} message]} {
-    puts stderr "lo_core.tcl: $message"
-    exit 1
 }
-quit -noprompt

@@ -445,17 +445,6 @@ proc draw_top {} {
 }
 
 # Draw bottom-up, then write every cell and the GDS
-# A Tcl error leaves batch Magic waiting at its prompt, so stop it here.
-if {[catch {
+write_block vco {
     draw_top
-    load vco
-    select top cell
-    cd $out
-    writeall force
-    gds write vco.gds
-    puts "wrote $out/vco.gds"
-} message]} {
-    puts stderr "vco.tcl: $message"
-    exit 1
 }
-quit -noprompt

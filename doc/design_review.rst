@@ -4,12 +4,15 @@ Design review findings
 This table tracks the findings of the design review of the plan (R1 to R12),
 the cases of its second reading (S1 and S2), the review of the first
 landing (L1 to L9), the review of the specification as built (T1 to T9) and
-the review of the tank for a PLL (U1 to U6). For each one it gives the case that fails, the fix in the
+the review of the tank for a PLL (U1 to U6) and what drawing the VCO and the
+buffer found (D1 to D5). For each one it gives the case that fails, the fix in the
 circuit, logic or benches, and the run that covers it. Unless a row says
 otherwise, its figures come from the last whole
 ``signoff run signoff/hohlo.toml``, the run whose table the README gives. In
-that run lo_core is simulated as its extracted layout and the other blocks as
-their schematics. Figures of earlier runs that a row quotes as the failing
+that run the VCO, the buffer and lo_core are simulated as their extracted
+layouts and the bias block, the headers and the coil as their schematics.
+Rows U1 to U6 and older quote figures of the runs made when they were
+closed, with the tank as a schematic. Figures of earlier runs that a row quotes as the failing
 case came from the schematic alone.
 
 Serious findings
@@ -305,4 +308,46 @@ estimates.
      - No fix in this change. The driver input stage, which sets most of the spread, is to be enlarged when lo_core is next drawn.
      - ``make quad-mismatch``.
      - Not run again. The figures stand in the pending list as quad_mismatch_sigma.
+
+Review of the drawn tank and buffer
+-----------------------------------
+
+The VCO and the buffer were drawn and extracted, capacitance only, and put
+back into every bench. D1 and D5 are serious and D2 to D4 minor. The failing cases
+come from ``signoff sim`` runs of the first drawn VCO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 26 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covering run
+     - Run made
+   * - D1
+     - The drawn tank is slower than its 40 fF wiring estimate. At tt in band code 3 and VCTRL 0.85 V the VCO runs at 4.741 GHz extracted against 4.919 GHz with the estimate. Extraction adds 24 fF a side to VSS, 12 fF across the tank, 9 fF a side to the tail, and 15 to 17 fF between the plates of each coupling capacitor beside the MIM device. The bank centre code falls to 0.79 at ss_cold.
+     - The fixed tank capacitors went from 5.55 to 4.65 um, and then to 5.25 um with the smaller bank units of D5. The tank wiring estimate is gone from the VCO, and the LO chain keeps 5 fF a side for the route from the tank pins to the buffer.
+     - The locked tuning rows and the project rows bank_centre_code, tune_spare_codes, tune_code_overlap and tank_amplitude_drive, on the extracted VCO, buffer and lo_core. ``make crossings`` with the tank-margin runs.
+     - Made. In the last whole run the bank centre runs from 1.92 (ss_cold) to 5.60 (ss_cold_lowrc), the chosen codes from 2 to 5, and the overlap is at least 133 MHz at the five corners. At the seven crossings the centre runs from 1.44 to 5.36 (``doc/crossings.md``).
+   * - D2
+     - The kit's MIM brings its bottom plate up to fourth metal along its right edge. A top-plate stub of the left decoupling MIM crossed that edge and shorted VVAR1 to VSS.
+     - The left MIM is drawn flipped, and every top-plate connection of the VCO leaves on the plate's left side.
+     - LVS in ``signoff run signoff/vco.toml``.
+     - Made. LVS matches, with zero DRC errors in both decks.
+   * - D3
+     - The model bench read the extracted VCO as a netlist of single fingers and parasitic capacitors. It refused a varactor drawn as five devices on one gate, and a block that took a gate's capacitor to another section's gate left that gate floating.
+     - The model takes every finger on one gate as one varactor, and a capacitor to a net that a block leaves out goes to VSS in that block.
+     - The meas tests model-sections-fingers and model-group-far-capacitor, and the model_agreement row.
+     - Made. model_agreement is 0.03 to 0.10% over the five corners.
+   * - D4
+     - The wake bench read the tail current from the schematic's XM3, which the extracted VCO numbers afresh, so the wake run wrote no waveform.
+     - The wake bench reads the tail current where it enters the coil's centre tap.
+     - The row wake_tail_settled.
+     - Made. It is 99.95 to 100.14% over the five corners.
+   * - D5
+     - The drawn bank's steps are unequal. At ff, 1.98 V, 85 C with high R and C the chosen code 2 steps 92 MHz from code 1 and 66 MHz to code 3, so its overlap with code 1 is 91 MHz against the 100 MHz of tune_code_overlap. Extraction couples the band nodes to each other by 5 to 9 fF and gives them 11, 14 and 31 fF to VSS, which is not in binary proportion.
+     - The unit capacitor went from 5.6 to 5.0 um and the fixed tank capacitors from 4.65 to 5.25 um, so every step is about a fifth smaller and the bank is centred again. The band tracks were spread to 1 um gaps.
+     - tune_code_overlap at the five corners, and ``make crossings`` at the seven crossings.
+     - Made. The overlap is at least 133 MHz at the five corners and 107 MHz at ff_hot_highrc, the tightest crossing, in place of 91 MHz.
 

@@ -25,9 +25,13 @@ The flow (about 80 s), the sequencer bench, the layout, extraction and the check
 
 The tune and model rows were timed again after the varactor bias change, the two benches running side by side on an otherwise idle machine whose CPU time unit was then 34.6 s. The tune bench grew by the runs that the overlap, the KVCO points and the pushing take, and the model bench lost 14 of its 15 varactor ramps. The whole `.ci/run` of that design took 14.3 minutes of wall time and 86.0 CPU-minutes in a clean clone, 24.8 and 149 units.
 
+## Drawn VCO and buffer
+
+The VCO and the buffer have their own configurations, each with one bench at tt, ss_cold and ff_hot. At ss_cold, with the crossings running beside it, `signoff sim` took 19.4 s of CPU for the VCO bench (one 10 ns tank run with the extracted VCO, buffer and lo_core) and 4.3 s for the buffer bench (5.1 ns of the extracted buffer into the extracted core), both including signoff's own set-up. Each configuration also checks DRC, LVS and extraction of every drawn block that its bench holds. The benches of `signoff/hohlo.toml` now hold the extracted VCO and buffer. Their capacitors add no nodes to the tank runs, but the extraction gives each finger its own device, 175 in the VCO where the schematic has 17 with multipliers. A tank run at ss_cold (tune bench deck, band code 1 at VCTRL 0.4 V, ngspice alone on a lightly loaded machine) took 14.9 s of CPU with the VCO and buffer extracted, 10.1 s with the VCO as its schematic and 8.8 s with both as schematics. The first clean-clone `.ci/run` with the drawn blocks took 114.7 CPU-minutes, over the budget, so the channel-level MOS capacitors were drawn as 8 larger fingers in place of 32, the tank runs were cut to 8 ns and a band edge is taken inside a 150 mV bracket in place of 80 mV. In `signoff sim` runs at ss_cold with four others beside them, the tune bench then took 343 s of CPU, the wake bench 236 s, the model bench 157 s and the bank bench 35 s. The earlier rows of the table above were timed before the VCO was drawn.
+
 ## What was cut
 
-Every tank run (tune, bank, model and the wake bench's code choice) starts from the operating point with the chain enabled. The tank is started by a short current pulse in place of its noise, whose random steps had set a breakpoint every 10 ps, and the run stops at 10 ns with a 2 ns window. The step went from 4 to 2 ps, because the trapezoidal rule reads an oscillator low by about (w h)^2 / 12, and at 4 ps halving the step moved the band edges by more than a tenth of their margin.
+Every tank run (tune, bank, model and the wake bench's code choice) starts from the operating point with the chain enabled. The tank is started by a short current pulse in place of its noise, whose random steps had set a breakpoint every 10 ps, and the run stopped at 10 ns with a 2 ns window. With the VCO drawn it stops at 8 ns with the window from 6 ns. The step went from 4 to 2 ps, because the trapezoidal rule reads an oscillator low by about (w h)^2 / 12, and at 4 ps halving the step moved the band edges by more than a tenth of their margin.
 
 The quadrature bench's mismatch samples, the gain bench and the leakage bench start from the operating point with the bias and the VCO rail on and the divider in reset, and release the divider at 1 ns. A mismatch sample stops at 38 ns, because VB settles with a time constant near 17 ns after the release. The nominal quadrature runs keep the whole enable sequence, which the gate and RSTI peaks need. The deck tells a mismatch sample from the MC_MM_SWITCH parameter that signoff sets.
 

@@ -49,3 +49,10 @@
 - With four units the VCO header dropped 29 mV at ss_cold but 40 mV at ff_hot and 51 mV at ff_hot_low, where 85 C weakens the hvt header, and five units still gave 31 to 41 mV at the fast crossings (`make crossings`). It now has eight units, which give 25 mV at ff_hot_low in a `signoff sim` tune run, and the project row vco_header_drop holds 30 mV at every corner. The power-down current at ff_hot went from 0.377 to 0.384 uA.
 - The MOS decoupling capacitors were wired drain first (XCV1 VVAR1 VSS VSS VSS), so each was an off NMOS whose drain junction stood in for the gate capacitance. This held for the channel-level caps of the VCO, for the earlier VVAR cap and for the decoupling of every header unit, which was meant to give 3.4 pF. The model bench's .noise estimate found the VVAR1 filter near 3.4 pF where 8 pF was meant, and the lines then gave an estimated -120 dBc/Hz at 1 MHz, level with the Leeson estimate of the tank. The gate now takes the net in all three places, VVAR1 has 24 units, and the lines give -127 to -132 dBc/Hz over the five corners in the last whole signoff run.
 - With the larger filter caps the 400 uA ladder could not charge them inside the divider reset, and the filtered VVAR1 stood 14 mV below its ladder at LO_READY in a `signoff sim` wake run at ss_cold. The ladder now takes 800 uA through two resistors in parallel for each step, and the error is 2.4 mV there. The active current at tt went from 11.4 to 12.2 mA.
+- Drawn and extracted, the tank ran slower than its 40 fF wiring estimate had allowed. In `signoff sim` runs of the VCO bench at tt (band code 3, VCTRL 0.85 V) the VCO ran at 4.741 GHz extracted, 4.919 GHz as a schematic with the estimate and 5.019 GHz as a schematic with no wiring. Beside 24 fF a side to VSS, 12 fF across the tank and 9 fF a side to the tail, extraction adds 15 to 17 fF between the plates of each coupling capacitor and 3.6 fF across each bank unit, beside the MIM devices themselves. The bank bench's centre code fell to 0.79 at ss_cold. The fixed tank capacitors went from 5.55 to 4.65 um, and the centre code now runs from 2.28 at ss_cold to 5.00 at ss_cold_lowrc in `signoff sim` bank runs.
+- The kit's MIM generator brings the bottom plate up to fourth metal along the capacitor's right edge. A fourth-metal stub from the top plate of the left decoupling MIM ran out over that edge and shorted VVAR1 to VSS, which LVS reported as two shorted ports. The left MIM is now drawn flipped, and every top-plate connection in the VCO leaves on the plate's left side.
+- The VCO's own configuration first ran its tank inside the whole LO chain, with the bias block, the headers and the coil as schematic cells. signoff refuses a row of a drawn configuration whose bench holds a block with no layout, so the VCO bench now feeds the extracted tank as those blocks do: the header as its resistance, one bias diode unit for the tail, a copy of the level ladder with an ideal current through the same filters, and the lumped coil as the deck's own subcircuit.
+- Batch ngspice ran a deck a second time when it held max or min measures, and every parameter measure failed on that pass. The buffer and VCO benches end their control block with `quit`.
+- The first whole run with the VCO extracted measured no wake and no model row. The wake bench read the tail current from the schematic's XM3, which the extracted netlist numbers afresh, so it now reads the current at the coil's centre tap. The model bench took the five finger devices of one extracted varactor for five gates, and a block cut from the netlist kept a 0.4 fF capacitor to another section's gate, which then floated and made the matrix singular. The model now takes the fingers on one gate as one varactor and ties a capacitor's far end to VSS where the block leaves that net out.
+- With the tank drawn, the crossings run missed tune_code_overlap at ff, 1.98 V, 85 C with high R and C: 91 MHz against 100 MHz, where the schematic tank had given 102 MHz. The chosen code 2 stepped 92 MHz from code 1 but only 66 MHz to code 3. The drawn bank couples its band nodes to each other (5 to 9 fF between neighbouring bits) and gives them 11, 14 and 31 fF to VSS, which is not in binary proportion, so bit 0 loses the most of its step. In ngspice runs of the tune bench's decks with the extracted netlist edited by hand, moving the node-to-node capacitors to VSS gave steps of 82 and 63 MHz, and scaling the VSS capacitors of bits 0 and 1 to binary gave 77 and 66 MHz. Spreading the band tracks to 1 um gaps and moving bit 0's resistors next to its track gave only 91 and 68 MHz. The unit capacitor went from 5.6 to 5.0 um, so every step is about a fifth smaller, and the fixed tank capacitors from 4.65 to 5.25 um to centre the bank again. The tightest overlap is then 107 MHz at that crossing in a `signoff sim` tune run, and the bank centre runs from about 1.2 to 5.3 over the corners and crossings in `signoff sim` bank runs at 5.35 um, before the last trim to 5.25 um.
+- With the VCO and the buffer extracted, a clean-clone `.ci/run` took 114.7 CPU-minutes, 196 units against the 170 allowed. A tank run at ss_cold took 14.9 s of CPU in place of 8.8 s with the schematic VCO and buffer, because the extraction gives each finger its own device (175 in the VCO) where the schematic multiplies one. Merging the VCO's parallel fingers by hand in one such netlist gave 11.0 s and the same frequency to 0.002%. The channel-level MOS capacitors are now 8 fingers of 20 by 20 um in place of 32 of 10 by 10 um, the tank runs stop at 8 ns with the window from 6 ns, and a band edge is taken inside a 150 mV bracket in place of 80 mV. At the five corners the band edges moved by at most 2.6 mV and the overlaps by 0.3 MHz in `signoff sim` tune runs.

@@ -32,6 +32,9 @@ source [file join [file dirname [info script]] draw.tcl]
 set bus 21.0
 set bus_width 4.0
 
+# Heights of the channel and control lines that cross the centre line
+set level {VSS -26.0 VVAR1 -42.0 VVAR2 -58.0 VCTRL -68.0}
+
 # Bottom of the band banks
 set bank -123.0
 
@@ -110,12 +113,13 @@ proc draw_pair {} {
 # plate touches the bus, and the channel and control lines run on second
 # metal to the centre line, where the mirrored copy meets them.
 proc draw_side {} {
-    global size bus bus_width
+    global size bus bus_width level
     load vco_side
     set xv 41.5
     set xr 48.0
     set edge [expr {$bus + $bus_width / 2}]
-    foreach {section y channel} {low -26.0 VSS middle -42.0 VVAR1 high -58.0 VVAR2} {
+    foreach {section channel} {low VSS middle VVAR1 high VVAR2} {
+        set y [dict get $level $channel]
         set w [dict get $size(couple_$section) w]
         capacitor couple_$section $size(couple_$section) [expr {$edge + $w / 2 + 0.535}] $y
         mos var_$section sky130_fd_pr__nfet_01v8 [dict merge $size(var_$section) {botc 0}] $xv $y
@@ -137,12 +141,13 @@ proc draw_side {} {
     }
 
     # Control spine and line to the centre
-    wire metal3 0.4 $xr -32.0 $xr -68.0
-    via 2 $xr -68.0
-    wire metal2 0.4 0.0 -68.0 $xr -68.0
+    set control [dict get $level VCTRL]
+    wire metal3 0.4 $xr [expr {[dict get $level VSS] - 6.0}] $xr $control
+    via 2 $xr $control
+    wire metal2 0.4 0.0 $control $xr $control
 
     # Guard ring around the varactors
-    tap_ring p [expr {$xv - 3.4}] -19.0 [expr {$xv + 3.4}] -65.0
+    tap_ring p [expr {$xv - 3.4}] [expr {[dict get $level VSS] + 7.0}] [expr {$xv + 3.4}] [expr {[dict get $level VVAR2] - 7.0}]
 }
 
 # Join the gates of fingers first to last on one side
@@ -341,7 +346,7 @@ proc draw_fixed {} {
 # strips drop to a tap line below it, and the levels arrive from the centre
 # on third metal, VVAR1 at x = 8 and VVAR2 at x = -8, then cross on second metal.
 proc draw_decap {yb} {
-    global size
+    global size level
     set rows [list cv1_a [expr {$yb - 12.0}] 3 cv1_b [expr {$yb - 35.0}] 3 cv2 [expr {$yb - 58.0}] 2]
     set last [expr {$yb - 69.3}]
     tap p -43.0 $yb 43.0 $yb
@@ -365,12 +370,12 @@ proc draw_decap {yb} {
     wire metal2 0.4 $gate(cv2) [expr {$yb - 58.0 + 10.3}] $gate(cv2) [expr {$yb + 4.0}]
 
     # Level lines from the centre
-    wire metal3 0.4 8.0 -42.0 8.0 [expr {$yb + 1.5}]
-    via 2 8.0 -42.0
+    wire metal3 0.4 8.0 [dict get $level VVAR1] 8.0 [expr {$yb + 1.5}]
+    via 2 8.0 [dict get $level VVAR1]
     via 2 8.0 [expr {$yb + 1.5}]
     wire metal2 0.4 -44.0 [expr {$yb + 1.5}] 8.0 [expr {$yb + 1.5}]
-    wire metal3 0.4 -8.0 -58.0 -8.0 [expr {$yb + 4.0}]
-    via 2 -8.0 -58.0
+    wire metal3 0.4 -8.0 [dict get $level VVAR2] -8.0 [expr {$yb + 4.0}]
+    via 2 -8.0 [dict get $level VVAR2]
     via 2 -8.0 [expr {$yb + 4.0}]
     wire metal2 0.4 -8.0 [expr {$yb + 4.0}] 44.0 [expr {$yb + 4.0}]
 
@@ -392,8 +397,8 @@ proc draw_decap {yb} {
 
     # Ground from the low channel line
     foreach x {-12.0 12.0} {
-        via 1 $x -26.0
-        wire metal1 0.4 $x -26.0 $x $yb
+        via 1 $x [dict get $level VSS]
+        wire metal1 0.4 $x [dict get $level VSS] $x $yb
     }
 }
 
@@ -428,16 +433,16 @@ proc draw_top {} {
     foreach x {-12.0 12.0} {via 1 $x [expr {$::bank + 23.8}]}
 
     # Low channels to the ground rail
-    foreach x {-10.0 10.0} {wire metal2 0.6 $x -26.0 $x -16.0}
+    foreach x {-10.0 10.0} {wire metal2 0.6 $x [dict get $::level VSS] $x -16.0}
 
     # Ports
     label_at TP metal4 -$::bus 7.0 0.5
     label_at TN metal4 $::bus 7.0 0.5
     label_at VSS metal2 0 -16.0
     label_at NBIAS metal2 -18.5 -7.9 0.15
-    label_at VCTRL metal2 0 -68.0 0.15
-    label_at VVAR1 metal2 0 -42.0 0.15
-    label_at VVAR2 metal2 0 -58.0 0.15
+    foreach name {VCTRL VVAR1 VVAR2} {
+        label_at $name metal2 0 [dict get $::level $name] 0.15
+    }
     label_at VDDV metal2 0 [expr {$::bank + 0.5}] 0.15
     label_at B2 metal2 0 [expr {$::bank + 27.13}] 0.15
     label_at B0 metal2 0 [expr {$::bank + 27.87}] 0.15

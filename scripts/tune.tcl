@@ -14,8 +14,8 @@ namespace eval tune {
     variable windowHigh 1.4
 
     # Bracket width in VCTRL at which a band edge is taken
-    # Linear interpolation over 150 mV of this curve is good to a few mV.
-    variable bracketV 0.15
+    # Linear interpolation over 80 mV of this curve is good to a few mV.
+    variable bracketV 0.08
     variable maxRuns 8
 
     # Control voltages whose KVCO the PLL's loop design takes

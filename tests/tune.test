@@ -219,4 +219,9 @@ test code-from-garbled {a non-numeric LO fails} -body {
     string match "failed:*" [failure {tank::code_from abc 2.2e9 2.44e9}]
 } -result 1
 
+# Fail the run on any failed or skipped test
+set passed $tcltest::numTests(Passed)
+set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 tcltest::cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -58,9 +58,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ff_
 | wake_tail_settled (%) | min 95 to max 105 | 100.1 | 99.95 | 100.1 | 99.99 | 100.1 |
 | wake_vb_settled (mV) | min -30 to max 30 | 5.877 | 8.792 | 3.365 | 5.704 | 5.4 |
 | wake_varactor_levels_settled (mV) | min -10 to max 10 | -0.7508 | -2.603 | -0.9341 | -1.044 | -0.4975 |
-| tune_band_low_control (V) | min 0.4 | 0.7331 | 0.6031 | 0.6077 | 0.7573 | 0.7699 |
-| tune_band_high_control (V) | max 1.4 | 1.133 | 1.006 | 1.024 | 1.109 | 1.169 |
-| tune_band_span (V) | min 0.3 | 0.4001 | 0.4028 | 0.4162 | 0.3521 | 0.3992 |
+| tune_band_low_control (V) | min 0.4 | 0.733 | 0.6056 | 0.6085 | 0.7571 | 0.7702 |
+| tune_band_high_control (V) | max 1.4 | 1.133 | 1.006 | 1.023 | 1.108 | 1.168 |
+| tune_band_span (V) | min 0.3 | 0.3996 | 0.4006 | 0.4146 | 0.3508 | 0.3976 |
 | tune_code_overlap (MHz) | min 100 | 133.6 | 134.2 | 133.3 | 159.5 | 142.9 |
 | tune_supply_pushing (MHz/V) | min -40 to max 40 | 19.79 | 23.7 |  |  |  |
 | varactor_bias_headroom (mV) | min 100 | 736.1 | 458 | 999.7 | 457.6 | 637.1 |
@@ -82,11 +82,11 @@ In the chosen code the tuning bench found the LO at 2.480 and 2.400 GHz at these
 
 | Corner | Code | 2.480 GHz at (V) | 2.400 GHz at (V) | KVCO at 2.480 / 2.400 (MHz/V) | KVCO at 0.4 / 0.8 / 1.2 V (MHz/V) | Overlap below / above (MHz) | Pushing (MHz/V) | Tank amplitude (V) | Bias margin (mV) | Wake code and VCTRL |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.733 | 1.133 | -200 / -197 | -125 / -199 / -190 | 151 / 134 | 19.8 | 0.761 | 736 | 3 at 0.927 V |
-| ss_cold | 2 | 0.603 | 1.006 | -184 / -197 | -110 / -201 / -197 | 134 / 139 | 23.7 | 0.739 | 458 | 2 at 0.830 V |
-| ff_hot | 5 | 0.608 | 1.024 | -186 / -189 | -143 / -194 / -160 | 141 / 133 | 18.4 | 0.723 | 1000 | 5 at 0.837 V |
-| ss_cold_lowrc | 5 | 0.757 | 1.109 | -229 / -210 | -115 / -228 / -189 | 168 / 160 | 25.3 | 0.750 | 458 | 6 at 0.780 V |
-| ff_hot_low | 4 | 0.770 | 1.169 | -210 / -165 | -149 / -211 / -164 | 143 / 144 | 23.7 | 0.725 | 637 | 5 at 0.802 V |
+| tt | 3 | 0.733 | 1.133 | -200 / -197 | -123 / -199 / -190 | 151 / 134 | 19.8 | 0.761 | 736 | 3 at 0.927 V |
+| ss_cold | 2 | 0.606 | 1.006 | -185 / -197 | -109 / -198 / -197 | 134 / 139 | 23.7 | 0.739 | 458 | 2 at 0.830 V |
+| ff_hot | 5 | 0.608 | 1.023 | -187 / -190 | -142 / -194 / -159 | 141 / 133 | 18.4 | 0.723 | 1000 | 5 at 0.837 V |
+| ss_cold_lowrc | 5 | 0.757 | 1.108 | -229 / -211 | -113 / -227 / -189 | 168 / 160 | 25.3 | 0.750 | 458 | 6 at 0.780 V |
+| ff_hot_low | 4 | 0.770 | 1.168 | -211 / -177 | -147 / -211 / -162 | 143 / 144 | 23.7 | 0.725 | 637 | 5 at 0.802 V |
 
 The model bench prints estimates of the phase noise at 1 MHz offset at the LO from .noise. Over the five corners the bias network (the varactor level lines and the gate resistors) gives -124.5 to -125.7 dBc/Hz and a Leeson estimate of the tank with an assumed noise factor of 2 gives -119.2 to -121.3 dBc/Hz. Phase noise is not a row.
 
@@ -96,7 +96,7 @@ Four planted faults are listed as `[[fault]]` entries, and each was caught in th
 
 `signoff/pending` lists what is not met or not done. The datasheet gives every row with its minimum, typical and maximum and the main curves. `doc/design_review.rst` lists every review finding with the run that covers it, and `doc/design_notes.md` keeps each design failure with its cause and fix. Outside CI, `make crossings` runs each block's bench at seven more crossings of the range and the tuning bench with 20 fF less and 50 fF more on each tank side, `make divider-sweep` sweeps the divider input from 4.0 to 6.5 GHz, and `make quad-mismatch` runs 300 samples. Their records are in `doc/crossings.md`, `doc/divider_sweep.md` and `doc/quad_mismatch.md`, and `doc/bench_times.md` gives the time of each bench. The crossings runs and the six tank-margin runs of the drawn tank met every row. They were made before the last change, which drew the channel-level MOS capacitors as larger fingers and cut the tank runs to 8 ns, and that change was run at the five locked corners only. The tightest row is the overlap of the chosen code with its neighbours, 107 MHz at ff_hot_highrc against 100 MHz. The 300-sample quadrature runs, the divider sweep and the record of the ten mismatch seeds were not repeated for this design. The 300-sample runs gave a sigma of 1.17 and 1.23 degrees against the plan's 1.0, which stands in `signoff/pending`. With the buffer extracted, the worst of the 30 CI samples is 2.37 degrees at ss_cold and 2.52 degrees at ss_cold_lowrc, inside the 5 degree limit.
 
-`.ci/run` took 18.4 minutes on 8 cores and 108.4 CPU-minutes (user plus sys) in a clean clone with an empty HOME and nothing else running, on a machine whose CPU time unit is 35.2 s. That is 31.3 units of wall time and 185 units of CPU time, against 35 and 170, so the CPU time is over its budget. The clone had no `../shared` beside it, so its lock check was not applicable, and `signoff lock` in the working tree passed. The extracted VCO and buffer make each tank run about 70% dearer than their schematics did (`doc/bench_times.md`). The first run with them took 114.7 CPU-minutes, and fewer decoupling fingers, shorter tank runs and wider band-edge brackets took 6.3 minutes off, not enough to meet the budget. `doc/bench_times.md` gives the time of each bench and what each was cut to.
+`.ci/run` took 22.5 minutes on 8 cores and 134.0 CPU-minutes (user plus sys) in a clean clone with an empty HOME and nothing else running. `../shared/cpu-unit/measure` printed 53.1 s just after it, so that is 25.5 units of wall time and 151 units of CPU time, against 35 and 170. Earlier the same day the unit read 35.2 s, and a run of the design with a 150 mV band-edge bracket took 108.4 CPU-minutes, 185 units at that reading. The machine's speed moved by half within the day, so the margin under the budget is uncertain. The clone had no `../shared` beside it, so its lock check was not applicable, and `signoff lock` in the working tree passed. The extracted VCO and buffer make each tank run about 70% dearer than their schematics did. `doc/bench_times.md` gives the time of each bench and what each was cut to.
 
 ## Use
 

@@ -27,7 +27,7 @@ The tune and model rows were timed again after the varactor bias change, the two
 
 ## Drawn VCO and buffer
 
-The VCO and the buffer have their own configurations, each with one bench at tt, ss_cold and ff_hot. At ss_cold, with the crossings running beside it, `signoff sim` took 19.4 s of CPU for the VCO bench (one 10 ns tank run with the extracted VCO, buffer and lo_core) and 4.3 s for the buffer bench (5.1 ns of the extracted buffer into the extracted core), both including signoff's own set-up. Each configuration also checks DRC, LVS and extraction of every drawn block that its bench holds. The benches of `signoff/hohlo.toml` now hold the extracted VCO and buffer. Their capacitors add no nodes to the tank runs, but the extraction gives each finger its own device, 175 in the VCO where the schematic has 17 with multipliers. A tank run at ss_cold (tune bench deck, band code 1 at VCTRL 0.4 V, ngspice alone on a lightly loaded machine) took 14.9 s of CPU with the VCO and buffer extracted, 10.1 s with the VCO as its schematic and 8.8 s with both as schematics. The first clean-clone `.ci/run` with the drawn blocks took 114.7 CPU-minutes, over the budget, so the channel-level MOS capacitors were drawn as 8 larger fingers in place of 32, the tank runs were cut to 8 ns and a band edge is taken inside a 150 mV bracket in place of 80 mV. In `signoff sim` runs at ss_cold with four others beside them, the tune bench then took 343 s of CPU, the wake bench 236 s, the model bench 157 s and the bank bench 35 s. The earlier rows of the table above were timed before the VCO was drawn.
+The VCO and the buffer have their own configurations, each with one bench at tt, ss_cold and ff_hot. At ss_cold, with the crossings running beside it, `signoff sim` took 19.4 s of CPU for the VCO bench (one 10 ns tank run with the extracted VCO, buffer and lo_core) and 4.3 s for the buffer bench (5.1 ns of the extracted buffer into the extracted core), both including signoff's own set-up. Each configuration also checks DRC, LVS and extraction of every drawn block that its bench holds. The benches of `signoff/hohlo.toml` now hold the extracted VCO and buffer. Their capacitors add no nodes to the tank runs, but the extraction gives each finger its own device, 175 in the VCO where the schematic has 17 with multipliers. A tank run at ss_cold (tune bench deck, band code 1 at VCTRL 0.4 V, ngspice alone on a lightly loaded machine) took 14.9 s of CPU with the VCO and buffer extracted, 10.1 s with the VCO as its schematic and 8.8 s with both as schematics. The first clean-clone `.ci/run` with the drawn blocks took 114.7 CPU-minutes, over the budget, so the channel-level MOS capacitors were drawn as 8 larger fingers in place of 32 and the tank runs were cut to 8 ns. In `signoff sim` runs at ss_cold with four others beside them, with a 150 mV band-edge bracket that was later taken back to 80 mV, the tune bench then took 343 s of CPU, the wake bench 236 s, the model bench 157 s and the bank bench 35 s. The earlier rows of the table above were timed before the VCO was drawn.
 
 ## What was cut
 

@@ -18,7 +18,7 @@ You run them with `make crossings`. The target writes one configuration for each
 
 ## Results of the final design
 
-These come from two runs of `make crossings` with the VCO, the buffer and lo_core simulated as their extracted layouts and the bias block, the headers and the coil as their schematics. The bank, tune, wake, model and VCO benches ran at the design of this page's README results. The loop, quad, gain, pd and buffer benches ran in the first run, whose VCO still had 5.6 um bank units and 4.65 um fixed capacitors. Those benches hold no tank, except pd, which holds the whole circuit in power-down, so the later change does not bear on them, but they were not run again. Every locked row and every project row was met at every crossing. Both runs came before the last change, which drew the channel-level MOS capacitors as 8 fingers of 20 by 20 um in place of 32 of 10 by 10 um, stopped the tank runs at 8 ns in place of 10 ns and widened the band-edge bracket to 150 mV. That change was run at the five locked corners only.
+These come from two runs of `make crossings` with the VCO, the buffer and lo_core simulated as their extracted layouts and the bias block, the headers and the coil as their schematics. The bank, tune, wake, model and VCO benches ran at the design of this page's README results. The loop, quad, gain, pd and buffer benches ran in the first run, whose VCO still had 5.6 um bank units and 4.65 um fixed capacitors. Those benches hold no tank, except pd, which holds the whole circuit in power-down, so the later change does not bear on them, but they were not run again. Every locked row and every project row was met at every crossing. Both runs came before the last change, which drew the channel-level MOS capacitors as 8 fingers of 20 by 20 um in place of 32 of 10 by 10 um, and stopped the tank runs at 8 ns in place of 10 ns. That change was run at the five locked corners only.
 
 Tuning, from the tune bench. The LO falls as VCTRL rises, so 2.480 GHz lies at the lower VCTRL. f_low and f_high are the lower and the higher LO at VCTRL = 0.2 and 1.6 V in the chosen code. The overlaps are those of the chosen code with the codes below and above it inside 0.4 to 1.4 V. Pushing is taken at the tank run nearest 2.44 GHz, with VDD 0.1 V above the crossing's, or 0.1 V below it at 1.98 V. The bias margin is the smaller drain-source voltage less saturation voltage of the mirror device and the ladder source.
 

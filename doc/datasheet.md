@@ -58,11 +58,11 @@ The varactor gates take VCTRL through their resistors, and the three varactor se
 
 | Corner | Code | 2.480 GHz at (V) | 2.400 GHz at (V) | KVCO at 2.480 / 2.400 (MHz/V) | KVCO at 0.4 / 0.8 / 1.2 V (MHz/V) | Overlap below / above (MHz) | Pushing (MHz/V) | Tank amplitude (V) | Bias margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.733 | 1.133 | -200 / -197 | -125 / -199 / -190 | 151 / 134 | 19.8 | 0.761 | 736 |
-| ss_cold | 2 | 0.603 | 1.006 | -184 / -197 | -110 / -201 / -197 | 134 / 139 | 23.7 | 0.739 | 458 |
-| ff_hot | 5 | 0.608 | 1.024 | -186 / -189 | -143 / -194 / -160 | 141 / 133 | 18.4 | 0.723 | 1000 |
-| ss_cold_lowrc | 5 | 0.757 | 1.109 | -229 / -210 | -115 / -228 / -189 | 168 / 160 | 25.3 | 0.750 | 458 |
-| ff_hot_low | 4 | 0.770 | 1.169 | -210 / -165 | -149 / -211 / -164 | 143 / 144 | 23.7 | 0.725 | 637 |
+| tt | 3 | 0.733 | 1.133 | -200 / -197 | -123 / -199 / -190 | 151 / 134 | 19.8 | 0.761 | 736 |
+| ss_cold | 2 | 0.606 | 1.006 | -185 / -197 | -109 / -198 / -197 | 134 / 139 | 23.7 | 0.739 | 458 |
+| ff_hot | 5 | 0.608 | 1.023 | -187 / -190 | -142 / -194 / -159 | 141 / 133 | 18.4 | 0.723 | 1000 |
+| ss_cold_lowrc | 5 | 0.757 | 1.108 | -229 / -211 | -113 / -227 / -189 | 168 / 160 | 25.3 | 0.750 | 458 |
+| ff_hot_low | 4 | 0.770 | 1.168 | -211 / -177 | -147 / -211 / -162 | 143 / 144 | 23.7 | 0.725 | 637 |
 
 These come from the tune bench in the last whole sign-off run (extracted VCO, buffer and lo_core). The pushing is taken at the tank run nearest 2.44 GHz, with VDD raised by 0.1 V, or lowered by 0.1 V at 1.98 V.
 
@@ -109,9 +109,9 @@ The source column says where each figure comes from. "Extracted" names the drawn
 | VCO tail current when DIV_RST falls, as a share of its final value | min 95 to max 105 | 99.95 | 100.1 | 100.1 |  | % | schematic bias, headers and coil, extracted VCO, buffer and lo_core (wake bench) |
 | VB at LO_READY minus its final value, where 30 mV is about 5% of the switch overdrive at ss_cold | min -30 to max 30 | 3.365 | 5.877 | 8.792 |  | mV | schematic bias, headers and coil, extracted VCO, buffer and lo_core (wake bench) |
 | Filtered varactor channel level at LO_READY minus its ladder level, the one of VVAR1 and VVAR2 with the larger error, where 10 mV moves the LO by about 1 MHz | min -10 to max 10 | -2.603 | -0.7508 | -0.4975 |  | mV | schematic bias, headers and coil, extracted VCO, buffer and lo_core (wake bench) |
-| Lower of the VCTRLs at which the LO is 2.400 and 2.480 GHz in the chosen band code, inside the 0.4 V low end that a charge pump holds at 1.62 V | min 0.4 | 0.6031 | 0.7331 | 0.7699 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
-| Higher of the same two VCTRLs, inside the 1.4 V high end that a charge pump holds | max 1.4 | 1.006 | 1.133 | 1.169 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
-| VCTRL between the 2.400 and 2.480 GHz points of the chosen band code, so the mean in-band KVCO is at most 267 MHz/V in magnitude at the LO | min 0.3 | 0.3521 | 0.4001 | 0.4162 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
+| Lower of the VCTRLs at which the LO is 2.400 and 2.480 GHz in the chosen band code, inside the 0.4 V low end that a charge pump holds at 1.62 V | min 0.4 | 0.6056 | 0.733 | 0.7702 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
+| Higher of the same two VCTRLs, inside the 1.4 V high end that a charge pump holds | max 1.4 | 1.006 | 1.133 | 1.168 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
+| VCTRL between the 2.400 and 2.480 GHz points of the chosen band code, so the mean in-band KVCO is at most 267 MHz/V in magnitude at the LO | min 0.3 | 0.3508 | 0.3996 | 0.4146 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
 | Smaller overlap of the chosen band code's LO range inside 0.4 to 1.4 V with that of each neighbouring code, at least the band plus 20 MHz, so a neighbour still covers the band if the drawn tank moves it | min 100 | 133.3 | 133.6 | 159.5 |  | MHz | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
 | LO pushing by VDD in the chosen band code at the VCTRL midway between its band edges, from tank runs at the corner's supply and 0.1 V above it | min -40 to max 40 | 19.79 | 19.79 | 23.7 |  | MHz/V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
 | Smallest drain-source voltage less saturation voltage of the mirror device and the ladder source that set the varactor channel levels, so the levels do not follow the supply | min 100 | 457.6 | 736.1 | 999.7 |  | mV | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |

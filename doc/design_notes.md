@@ -55,4 +55,5 @@
 - Batch ngspice ran a deck a second time when it held max or min measures, and every parameter measure failed on that pass. The buffer and VCO benches end their control block with `quit`.
 - The first whole run with the VCO extracted measured no wake and no model row. The wake bench read the tail current from the schematic's XM3, which the extracted netlist numbers afresh, so it now reads the current at the coil's centre tap. The model bench took the five finger devices of one extracted varactor for five gates, and a block cut from the netlist kept a 0.4 fF capacitor to another section's gate, which then floated and made the matrix singular. The model now takes the fingers on one gate as one varactor and ties a capacitor's far end to VSS where the block leaves that net out.
 - With the tank drawn, the crossings run missed tune_code_overlap at ff, 1.98 V, 85 C with high R and C: 91 MHz against 100 MHz, where the schematic tank had given 102 MHz. The chosen code 2 stepped 92 MHz from code 1 but only 66 MHz to code 3. The drawn bank couples its band nodes to each other (5 to 9 fF between neighbouring bits) and gives them 11, 14 and 31 fF to VSS, which is not in binary proportion, so bit 0 loses the most of its step. In ngspice runs of the tune bench's decks with the extracted netlist edited by hand, moving the node-to-node capacitors to VSS gave steps of 82 and 63 MHz, and scaling the VSS capacitors of bits 0 and 1 to binary gave 77 and 66 MHz. Spreading the band tracks to 1 um gaps and moving bit 0's resistors next to its track gave only 91 and 68 MHz. The unit capacitor went from 5.6 to 5.0 um, so every step is about a fifth smaller, and the fixed tank capacitors from 4.65 to 5.25 um to centre the bank again. The tightest overlap is then 107 MHz at that crossing in a `signoff sim` tune run, and the bank centre runs from about 1.2 to 5.3 over the corners and crossings in `signoff sim` bank runs at 5.35 um, before the last trim to 5.25 um.
-- With the VCO and the buffer extracted, a clean-clone `.ci/run` took 114.7 CPU-minutes, 196 units against the 170 allowed. A tank run at ss_cold took 14.9 s of CPU in place of 8.8 s with the schematic VCO and buffer, because the extraction gives each finger its own device (175 in the VCO) where the schematic multiplies one. Merging the VCO's parallel fingers by hand in one such netlist gave 11.0 s and the same frequency to 0.002%. The channel-level MOS capacitors are now 8 fingers of 20 by 20 um in place of 32 of 10 by 10 um, the tank runs stop at 8 ns with the window from 6 ns, and a band edge is taken inside a 150 mV bracket in place of 80 mV. At the five corners the band edges moved by at most 2.6 mV and the overlaps by 0.3 MHz in `signoff sim` tune runs.
+- With the VCO and the buffer extracted, a clean-clone `.ci/run` took 114.7 CPU-minutes, 196 units against the 170 allowed. A tank run at ss_cold took 14.9 s of CPU in place of 8.8 s with the schematic VCO and buffer, because the extraction gives each finger its own device (175 in the VCO) where the schematic multiplies one. Merging the VCO's parallel fingers by hand in one such netlist gave 11.0 s and the same frequency to 0.002%. The channel-level MOS capacitors are now 8 fingers of 20 by 20 um in place of 32 of 10 by 10 um, and the tank runs stop at 8 ns with the window from 6 ns. With those and a 150 mV band-edge bracket, the band edges moved by at most 2.6 mV and the overlaps by 0.3 MHz at the five corners in `signoff sim` tune runs, and a clean-clone run took 108.4 CPU-minutes, 185 units.
+- The 150 mV bracket failed five of the tuning bench's own tests, which hold the band edges of a known curve to 2 mV, and the clean-clone run still passed, because `tests/tune.test` ended with exit code 0 whatever failed. The test file now exits 1 on a failed or skipped test, as the other test files do, and the bracket is 80 mV again.

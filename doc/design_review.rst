@@ -5,7 +5,7 @@ This table tracks the findings of the design review of the plan (R1 to R12),
 the cases of its second reading (S1 and S2), the review of the first
 landing (L1 to L9), the review of the specification as built (T1 to T9) and
 the review of the tank for a PLL (U1 to U6) and what drawing the VCO and the
-buffer found (D1 to D5). For each one it gives the case that fails, the fix in the
+buffer found (D1 to D5), and a wake case of the varactors (V1). For each one it gives the case that fails, the fix in the
 circuit, logic or benches, and the run that covers it. Unless a row says
 otherwise, its figures come from the last whole
 ``signoff run signoff/hohlo.toml``, the run whose table the README gives. In
@@ -65,6 +65,11 @@ Minor findings
      - The varactors are AC-coupled through MIM and biased at VVAR (about 1.15 V from the bias block) through res_high_po.
      - The tune bench prints varactor_peak_v at every corner. The project row varactor_stress holds it to 1.98 V.
      - Made. The worst is 1.121 V at ss_cold.
+   * - V1
+     - A wake with VCTRL at 1.6 V and VDD at 1.98 V: the VCO rail's turn-on kicks the low varactor section's gate above the oxide maximum.
+     - None.
+     - None. varactor_stress holds the steady state only.
+     - The case fails.
    * - R6
      - VB and the mirror are not settled by the end of the bias slot, and no wake row sees it.
      - VB is charged by a tenfold replica until VCO_EN. In reset each driver's output inverter is closed on itself, so all four outputs sit at their running mean and the divider release puts no common-mode step on the quad gates. Before the first fix of this kind VB sat 270 mV below its final value at LO_READY at tt.

@@ -27,7 +27,7 @@ HOHLO is a power-gated quadrature LO and I/Q passive down-conversion macro on SK
 
 Every figure below comes from the last whole `signoff run signoff/hohlo.toml`, run by `.ci/run` in a clean clone at the commit that added this table's design, and the table was printed from its `spec/values.csv` by `python3 scripts/plot_datasheet.py corners`. The verdict was SIGNOFF PASS for all four configurations. The clone had no locked limits beside it, so its lock check was not applicable, and `signoff lock` passed in the working tree. The VCO, the buffer and lo_core (the divider, the four drivers and both quads) are simulated as their extracted layouts, capacitance only, in every bench that holds them. The bias block, the headers and the coil stay schematic, so signoff labels those rows "on the schematic", and the routes between the drawn blocks are estimates in the LO chain. The loop bench simulates one schematic driver input stage loaded with the wiring capacitance that extraction finds on its nets. The model rows come from the Python model, with its parameters from block simulations at the same corner, and model_agreement compares it with a transistor tank transient. The sequencer rows come from its RTL in Icarus and from the sequencer routed by the stock OpenROAD flow at the slow and fast Liberty corners with a 5% derate. `signoff run` of `signoff/lo_core.toml`, `signoff/vco.toml` and `signoff/buffer.toml` gave zero DRC errors in KLayout and Magic, an LVS match and each block's own rows on its extracted netlist (the datasheet's layout section gives them).
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_lowrc (ss, 1.62 V, -20 C, low R and C) and ff_hot_low (ff, 1.62 V, 85 C, low R and C). Rows after lo_leakage are the project's own, from faults found in the design reviews. quad_gate_stress_high_supply and rsti_stress_high_supply run at ss_cold with VDD raised to 1.98 V, and compression_model_agreement runs at tt.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_lowrc (ss, 1.62 V, -20 C, low R and C) and ff_hot_low (ff, 1.62 V, 85 C, low R and C). Rows after lo_leakage are the project's own, from faults found in the design reviews. quad_gate_stress_high_supply and rsti_stress_high_supply run at ss_cold with VDD raised to 1.98 V, and compression_model_agreement runs at tt. varactor_stress is the peak varactor gate-to-channel voltage in the steady state at both ends of the control range.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_low |
 |---|---|---|---|---|---|---|

@@ -54,7 +54,7 @@ While DIV_RST is high, from VCO_EN until 156 ns after PD falls, the divider and 
 
 You choose the band code for each part. Code 0 gives the highest frequency, and each high bit adds capacitance to the tank. The LO falls as VCTRL rises, so your phase detector or charge pump must be wired for a negative KVCO. The tuning is laid out for a charge-pump PLL at the 1.62 V end. In the chosen code both band edges lie between 0.4 and 1.4 V, at least 0.3 V apart, so the mean in-band KVCO is at most 267 MHz/V in magnitude at the LO. Inside that window each neighbouring code overlaps the chosen one by at least 100 MHz, so the neighbour still covers the band if your tank moves. The whole band is also covered from VCTRL = 0.2 V to 1.6 V. The code that does so differs between parts, so your synthesizer or calibration must find it. You can count the LO at VCTRL = 0.85 V for codes 0 and 7, interpolate in 1/f^2 for 2.44 GHz as the tuning bench does, and take the neighbouring code if the band leans to one end of the window.
 
-The varactor gates take VCTRL through their resistors, and the three varactor sections hold their channels at VSS and at two levels (VVAR1 and VVAR2) that a ladder sets from a mirror copy of IBIAS. The levels do not follow VDD, and the LO moves by 18 to 25 MHz/V with the supply over the five corners. The levels are filtered by poles near 20 and 28 kHz. The filter is bypassed until VCO_EN rises and while DIV_RST is high, so it is charged at LO_READY.
+The varactor gates take VCTRL through their resistors, and the three varactor sections hold their channels at VSS and at two levels (VVAR1 and VVAR2) that a ladder sets from a mirror copy of IBIAS. Each time the VCO rail turns on, it kicks the varactor gates above VCTRL for several nanoseconds. A wake with VCTRL at 1.6 V and VDD at 1.98 V takes the low section's gate above the 1.98 V oxide maximum, and fails it. The levels do not follow VDD, and the LO moves by 18 to 25 MHz/V with the supply over the five corners. The levels are filtered by poles near 20 and 28 kHz. The filter is bypassed until VCO_EN rises and while DIV_RST is high, so it is charged at LO_READY.
 
 | Corner | Code | 2.480 GHz at (V) | 2.400 GHz at (V) | KVCO at 2.480 / 2.400 (MHz/V) | KVCO at 0.4 / 0.8 / 1.2 V (MHz/V) | Overlap below / above (MHz) | Pushing (MHz/V) | Tank amplitude (V) | Bias margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The source column says where each figure comes from. "Extracted" names the drawn
 | Chosen band code, so a code is spare on each side of it for the tank's parasitics | min 1 to max 6 | 2 | 3 | 5 |  |  | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
 | Fractional band code that puts the LO at 2.440 GHz at VCTRL = 0.85 V, from the tank at both ends of the bank | min 1 to max 6 | 1.922 | 3.352 | 5.597 |  |  | schematic bias, headers and coil, extracted VCO, buffer and lo_core (bank bench) |
 | Smallest differential tank amplitude over the tuning runs of the chosen band code, at or above the 0.55 V differential peak that the LO benches drive the buffer with | min 0.55 | 0.7234 | 0.7605 | 0.7605 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
-| Peak varactor gate-to-channel voltage at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 1.804 | 1.822 | 1.823 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
+| Peak varactor gate-to-channel voltage in the steady state at both ends of the control range, against the 1.98 V oxide maximum | max 1.98 | 1.804 | 1.822 | 1.823 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (tune bench) |
 | Highest quad gate from PD release to the end of the run, divider release included, against the 1.98 V oxide maximum | max 1.98 | 1.309 | 1.542 | 1.548 |  | V | schematic bias, headers and coil, extracted VCO, buffer and lo_core (wake bench) |
 | Lowest LO_READY from PD release to the end of the run, loaded with a receiver's inv_2 and 20 fF, so no receiver input diode conducts | min -100 | -42.73 | -37.63 | -24.97 |  | mV | schematic bias, headers and coil, extracted VCO, buffer and lo_core (wake bench) |
 | Highest quad gate over the quad bench, divider release included, at ss, 1.98 V, -20 C, the crossing where the gates once reached 2.17 V | max 1.98 | 1.801 |  | 1.801 |  | V | schematic bias and headers, extracted buffer and lo_core (quad bench) |
